@@ -1,0 +1,30 @@
+# legato-ramp layout primitives
+
+package provide leg 0.1
+
+namespace eval leg {
+    variable root [file dirname [file normalize [info script]]]
+    variable kit ihp-sg13g2
+    variable build build
+    if {[info exists ::env(LEG_BUILD)]} {
+        set build $::env(LEG_BUILD)
+    }
+
+    # Magic device generator of each device name that the commands take
+    variable devices {
+        hv_nmos sg13_hv_nmos
+        hv_pmos sg13_hv_pmos
+        npn13G2 npn13G2
+    }
+
+    # Least drawn sizes of the kit, in um
+    variable minimum {
+        hv_nmos {w 0.15 l 0.45}
+        hv_pmos {w 0.15 l 0.4}
+    }
+}
+
+foreach part {options views geometry mosrow mirror pair} {
+    source [file join $leg::root $part.tcl]
+}
+unset part
