@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # Primitive cells of the block script and of the test cases
 prims:
-	$(MAGIC) leg/run.tcl blocks/vco/vco.tcl tests/cases/prims.tcl </dev/null
+	$(MAGIC) leg/run.tcl blocks/vco/vco.tcl $(sort $(wildcard tests/cases/*.tcl)) </dev/null
 
 test:
 	$(MAGIC) tests/all.tcl </dev/null

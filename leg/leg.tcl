@@ -24,7 +24,10 @@ namespace eval leg {
     }
 }
 
-foreach part {options views geometry mosrow mirror pair} {
-    source [file join $leg::root $part.tcl]
+# Load every part; each command has a file of its own
+foreach part [lsort [glob -directory $leg::root *.tcl]] {
+    if {[file tail $part] ni {leg.tcl pkgIndex.tcl run.tcl}} {
+        source $part
+    }
 }
 unset part

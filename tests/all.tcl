@@ -17,9 +17,10 @@ proc run_suite {} {
     puts "tests: leg [package present leg] from [file join $repository leg]"
 
     # Build the cells under test
-    foreach script {blocks/vco/vco.tcl tests/cases/prims.tcl} {
-        puts "tests: building $script"
-        if {[catch {uplevel #0 [list source [file join $repository $script]]} message]} {
+    set cases [lsort [glob -directory [file join $repository tests cases] *.tcl]]
+    foreach script [list [file join $repository blocks vco vco.tcl] {*}$cases] {
+        puts "tests: building [file tail $script]"
+        if {[catch {uplevel #0 [list source $script]} message]} {
             puts "tests: $script failed: $message"
             incr faults
         }
