@@ -4,8 +4,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: prims test signoff clean
+.PHONY: prims test ring-check rule-check signoff clean
 
 # Primitive cells of the block script and of the test cases
 prims:
@@ -13,6 +14,17 @@ prims:
 
 test:
 	$(MAGIC) tests/all.tcl </dev/null
+
+# Every ring drawn by leg::ring must be one closed loop
+ring-check:
+	tclsh checks/ring.tcl build
+
+# LU.b and wide-metal spacing on every built cell
+rule-check:
+	@status=0; for layout in build/gds/*.gds; do \
+	    $(PYTHON_EXE) checks/lub.py $$layout || status=1; \
+	    $(PYTHON_EXE) checks/wide_metal.py $$layout || status=1; \
+	done; exit $$status
 
 signoff: prims
 	signoff run signoff/vco.toml

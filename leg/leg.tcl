@@ -15,12 +15,14 @@ namespace eval leg {
         hv_nmos sg13_hv_nmos
         hv_pmos sg13_hv_pmos
         npn13G2 npn13G2
+        rppd rppd
     }
 
     # Least drawn sizes of the kit, in um
     variable minimum {
         hv_nmos {w 0.15 l 0.45}
         hv_pmos {w 0.15 l 0.4}
+        rppd {w 0.5 l 0.5}
     }
 }
 

@@ -3,7 +3,9 @@
 # Read "NAME -opt value ..." against a spec of {option kind default}.
 # Kinds: device (one of a list), size (positive number), count (whole
 # number >= 0), ratio (list of positive whole numbers), choice (one of a
-# list), cells (list of names). A default of {} marks a required option.
+# list), cells (list of names), flag (takes no value; 1 when given, else
+# 0). A default of {} marks a required option, and a default of none an
+# optional one that is left empty.
 proc leg::parse {command spec words} {
     if {[llength $words] == 0 || [string match -* [lindex $words 0]]} {
         error "$command: a cell name is required as the first word"
@@ -16,11 +18,20 @@ proc leg::parse {command spec words} {
     # Collect the options
     set given [dict create]
     set known [lmap entry $spec {lindex $entry 0}]
+    set flags [lmap entry $spec {
+        if {[lindex $entry 1 0] ne "flag"} continue
+        lindex $entry 0
+    }]
     set rest [lrange $words 1 end]
     while {[llength $rest] > 0} {
         set option [lindex $rest 0]
         if {$option ni $known} {
             error "$command: unknown option \"$option\" (known: [join $known {, }])"
+        }
+        if {$option in $flags} {
+            dict set given $option 1
+            set rest [lrange $rest 1 end]
+            continue
         }
         if {[llength $rest] < 2 || [lindex $rest 1] in $known} {
             error "$command: option $option needs a value"
@@ -35,6 +46,9 @@ proc leg::parse {command spec words} {
         lassign $entry option kind default
         if {[dict exists $given $option]} {
             set value [dict get $given $option]
+        } elseif {$default eq "none"} {
+            dict set options [string range $option 1 end] ""
+            continue
         } elseif {$default eq {}} {
             error "$command: option $option is required"
         } else {
@@ -89,6 +103,11 @@ proc leg::check_value {command option kind value} {
         cells {
             if {[catch {llength $value} length] || $length == 0} {
                 error "$command: $option must name at least one cell"
+            }
+        }
+        flag {
+            if {$value ni {0 1}} {
+                error "$command: internal: flag $option holds \"$value\""
             }
         }
         default {

@@ -88,7 +88,7 @@ proc leg::pair {args} {
     set w [dict get $options w]
     set l [dict get $options l]
     set dummies [dict get $options dummies]
-    set body [expr {$device eq "hv_pmos" ? "w" : "b"}]
+    set body [expr {$device eq "hv_pmos" ? "w" : "sub"}]
     set model [dict get $leg::devices $device]
     set slots [lrepeat $dummies dummy]
     foreach side $order {

@@ -72,8 +72,9 @@ proc leg::hierarchy {cell} {
     return $cells
 }
 
-# Write layout (mag and gds), schematic and ports
-proc leg::finish {name subckt_ports lines header} {
+# Write layout (mag and gds), schematic and ports. Definitions are
+# subcircuits of the cells used, written after the cell's own.
+proc leg::finish {name subckt_ports lines header {definitions {}}} {
     variable build
     variable ports
     foreach folder {mag gds spice ports} {
@@ -111,6 +112,9 @@ proc leg::finish {name subckt_ports lines header} {
         puts $spice $line
     }
     puts $spice ".ends $name"
+    foreach definition $definitions {
+        puts $spice "\n$definition"
+    }
     close $spice
 
     # Write ports, in um

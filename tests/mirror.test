@@ -36,22 +36,22 @@ test mirror-1.7 {m_out device order} -body {
 # Tail mirror t_tail
 test mirror-2.1 {t_tail ports} -body {
     spice_ports [cell_view spice t_tail]
-} -result {in out g s b}
+} -result {in out g s sub}
 
 test mirror-2.2 {t_tail active devices} -body {
-    count_devices [cell_view spice t_tail] sg13_hv_nmos {* g s b} {w 4u l 1u ng 1}
+    count_devices [cell_view spice t_tail] sg13_hv_nmos {* g s sub} {w 4u l 1u ng 1}
 } -result 9
 
 test mirror-2.3 {t_tail devices on out} -body {
-    count_devices [cell_view spice t_tail] sg13_hv_nmos {out g s b} {w 4u l 1u ng 1}
+    count_devices [cell_view spice t_tail] sg13_hv_nmos {out g s sub} {w 4u l 1u ng 1}
 } -result 8
 
 test mirror-2.4 {t_tail devices on in} -body {
-    count_devices [cell_view spice t_tail] sg13_hv_nmos {in g s b} {w 4u l 1u ng 1}
+    count_devices [cell_view spice t_tail] sg13_hv_nmos {in g s sub} {w 4u l 1u ng 1}
 } -result 1
 
 test mirror-2.5 {t_tail dummies} -body {
-    count_devices [cell_view spice t_tail] sg13_hv_nmos {b b b b} {w 4u l 1u ng 1}
+    count_devices [cell_view spice t_tail] sg13_hv_nmos {sub sub sub sub} {w 4u l 1u ng 1}
 } -result 4
 
 test mirror-2.6 {t_tail holds nothing else} -body {
@@ -60,7 +60,7 @@ test mirror-2.6 {t_tail holds nothing else} -body {
 
 test mirror-2.7 {t_tail drain order} -body {
     lmap device [device_order [cell_view spice t_tail]] {lindex $device 1 0}
-} -result {b b out out out out in out out out out b b}
+} -result {sub sub out out out out in out out out out sub sub}
 
 # Interleave order
 test mirror-3.1 {interleave 1 4} -body {
@@ -91,5 +91,41 @@ test mirror-4.1 {count drops by one with one active device removed} -body {
     list [count_devices $original sg13_hv_pmos {* g s w} {w 4u l 1u ng 1}] \
         [count_devices $copy sg13_hv_pmos {* g s w} {w 4u l 1u ng 1}]
 } -result {5 4}
+
+
+# Cascoded tail mirror t_casc
+test mirror-4.1 {t_casc ports} -body {
+    spice_ports [cell_view spice t_casc]
+} -result {in out g gc s sub}
+
+test mirror-4.2 {t_casc lower devices} -body {
+    list \
+        [count_devices [cell_view spice t_casc] sg13_hv_nmos {out_mid g s sub} {w 4u l 1u ng 1}] \
+        [count_devices [cell_view spice t_casc] sg13_hv_nmos {in_mid g s sub} {w 4u l 1u ng 1}]
+} -result {8 1}
+
+test mirror-4.3 {t_casc cascode devices} -body {
+    list \
+        [count_devices [cell_view spice t_casc] sg13_hv_nmos {out gc out_mid sub} {w 4u l 1u ng 1}] \
+        [count_devices [cell_view spice t_casc] sg13_hv_nmos {in gc in_mid sub} {w 4u l 1u ng 1}]
+} -result {8 1}
+
+test mirror-4.4 {t_casc dummies, two a row} -body {
+    count_devices [cell_view spice t_casc] sg13_hv_nmos {sub sub sub sub} {w 4u l 1u ng 1}
+} -result 4
+
+test mirror-4.5 {t_casc holds nothing else} -body {
+    llength [spice_instances [cell_view spice t_casc]]
+} -result 22
+
+test mirror-4.6 {cascode length under the kit minimum} -body {
+    catch {leg::mirror e_casc -dev hv_nmos -w 4 -l 1 -ratio {1 2} -cascode 0.3} message
+    list [string match {*-cascode 0.3*least*} $message] [file exists [cell_view spice e_casc]]
+} -result {1 0}
+
+test mirror-4.7 {cascode length of zero} -body {
+    catch {leg::mirror e_casc -dev hv_nmos -w 4 -l 1 -ratio {1 2} -cascode 0} message
+    list [string match {*-cascode*} $message] [file exists [cell_view spice e_casc]]
+} -result {1 0}
 
 cleanupTests

@@ -50,17 +50,20 @@ A wrong option stops the command with a one-line error that names the option, an
 
 ### leg::mirror
 
-    leg::mirror NAME -dev hv_nmos|hv_pmos -w W -l L -ratio {in out ...} [-dummies N]
+    leg::mirror NAME -dev hv_nmos|hv_pmos -w W -l L -ratio {in out ...} [-dummies N] [-cascode LC]
 
 Unit devices of W × L um are placed in one row, in an order that spreads each device evenly and is symmetric where the ratio allows ({1 4} gives B B A B B). N dummies (default 1) stand at each end with gate, drain and source on the body net. The gates share one rail. The input's drain is not tied to the gate inside the cell, so you can connect the mirror as a simple or a cascoded one.
+
+With `-cascode LC`, a second row of W × LC devices is placed above the first, upside down, one over every unit, input included, so that the input and the outputs see the same drain voltage. Each unit then drains into an inner net of its output (`in_mid`, `out_mid`), and the cascode above it takes that net to the port. The cascode gates share the rail `gc`.
 
 | port | meaning |
 |---|---|
 | `in` | drain of the input device |
 | `out` (or `out1`, `out2`, ... for three or more ratio entries) | drains of the outputs |
 | `g` | common gate |
+| `gc` | cascode gate, with `-cascode` only |
 | `s` | common source |
-| `w` (hv_pmos) or `b` (hv_nmos) | NWell or substrate tie, and every dummy |
+| `w` (hv_pmos) or `sub` (hv_nmos) | NWell or substrate tie, and every dummy |
 
 ### leg::pair
 
@@ -76,15 +79,59 @@ Four devices, two a side, in the order of the style (default abba). The npn13G2 
 | `e` | tied emitters |
 | `sub` | substrate tie |
 
-A MOS pair has ports `da ga db gb s` and `w` or `b`, with the sources tied.
+A MOS pair has ports `da ga db gb s` and `w` or `sub`, with the sources tied.
+
+### leg::resarray
+
+    leg::resarray NAME -units {a b ...} [-dev rppd] [-w W] [-l L] [-dummies N]
+
+Unit rppd strips of W × L um (default 0.5 × 5 um) from the kit's generator, with `bar 0`, stand side by side in one row. Group k is a chain of its units in series, so its resistance is the group's count times the unit's. The groups are interleaved as `leg::mirror` orders its units ({1 9} puts the single unit in the middle). N dummy strips (default 1) stand at each end, with both heads on `sub`, and a p+ tie runs across the row. Magic writes rppd without the EXTBlock layer (111/0), so leg/extblock.py adds it to the GDS over every resistor body, as the kit's PCell draws it. The kit's DRC deck does not flag a missing EXTBlock, so the tests check this step.
+
+| port | meaning |
+|---|---|
+| `r1a`, `r1b` | ends of group 1 |
+| `r2a`, `r2b`, ... | ends of the following groups |
+| `sub` | substrate tie and every dummy |
+
+### leg::capbank
+
+    leg::capbank NAME -units N [-unit W] [-centroid] [-dev cap_cmim]
+
+N square cap_cmim units of W um a side (default 8.6 um, about 112 fF each) are placed in a grid as square as the count allows, all in parallel. Without `-centroid` the units fill the grid row by row from the lower left. With `-centroid` they fill the slots nearest the centre first, each together with its mirror image through the centre, so that the bank is symmetric about its centre. The bottom plates stand on one Metal5 sheet, and the top plates are joined by TopMetal1 straps along every row and column. Both nets come down to Metal3 rails at the bottom of the cell. For `c_tim` (16 units), the area and edge terms of the kit's cap_cmim model give 1.80 pF at the typical corner.
+
+| port | meaning |
+|---|---|
+| `top` | top plates (TopMetal1) |
+| `bot` | bottom plates (Metal5) |
+
+### leg::ring
+
+    leg::ring NAME -around {CELL ...} [-kind psub|nwell]
+
+The named cells, which must be built already, are placed in a row inside a closed ring, and the result is the cell NAME. A `psub` ring (the default) is p+ diffusion with contacts and Metal1 on net `sub`, and every enclosed port named `sub` joins it, because both tie the same substrate. An `nwell` ring is n+ diffusion in NWell on net `well`. The ring's pin is on Metal2 at its lower-left corner. Every other port of an enclosed cell is labelled again in NAME as CELL_PORT (for example `q_sw_ca`), and the schematic of NAME carries the subcircuits of the enclosed cells. The ring's outline is written to build/ring/NAME.ring for the ring check.
 
 ### Cell conventions
 
 Every cell has its lower-left corner at (0, 0) and every edge on the 5 nm grid. Devices and their local wiring are on Metal1, Metal2 runs vertically and Metal3 horizontally. Each net of a cell is a Metal3 rail across the whole cell, labelled as a port at its left end, so that `leg::block` can reach it from either side. Each cell carries its own well or substrate tie.
 
+## Own layout checks
+
+Some properties are checked by the project's own scripts, beside the kit's DRC deck that `signoff` runs.
+
+| check | command | passes when |
+|---|---|---|
+| Ring | `make ring-check` (checks/ring.tcl) | every ring of build/ring is one piece of diffusion and one of Metal1, each closing exactly one hole that holds the enclosed cells |
+| LU.b | `make rule-check` (checks/lub.py FILE.gds [CELL]) | no part of an N+ active outside NWell lies more than 20 um from a substrate tie (p+ active outside NWell) |
+| Wide-metal spacing | `make rule-check` (checks/wide_metal.py FILE.gds [CELL]) | Metal1 wider than 0.3 um keeps 0.22 um and Metal2 to Metal5 wider than 0.39 um keep 0.24 um over runs above 1 um, 0.6 um where width and run pass 10 um, and TopMetal2 wider than 5 um keeps 5 um over runs above 50 um |
+| Supply | `magic ... checks/supply.tcl BUILD CELL` | the `vdda` and `vddd` pins of the cell are on different nets, found by selecting the net of `vdda` in a flattened copy |
+
+A check that cannot run (a missing layout, record or pin, or a line it cannot read) exits with 2, never with a pass. The supply check runs on test cases until `vco` is laid out.
+
+The LU.b script is stricter than the kit's deck on one point. The deck flags an N+ region only when no part of it lies within 20 um of a tie, while the script flags every part beyond 20 um, as the rule's text asks. The tests hold cases (an N+ strip reaching 20.05 um) that the script fails and the deck passes.
+
 ## Sign-off
 
-signoff/vco.toml includes the locked specification and lists every primitive cell as its own DRC and LVS item: the cells of the block script blocks/vco/vco.tcl and the test cells of tests/cases/prims.tcl. The `vco` cell is listed with no layout yet. To refresh the locked copy from the lead's lock, run `rsync -rl --exclude pending ../shared/lock/ .` in a checkout that has it beside.
+signoff/vco.toml includes the locked specification and lists every primitive cell as its own DRC and LVS item: the cells of the block script blocks/vco/vco.tcl and the test cells of tests/cases/. The `vco` cell is listed with no layout yet. Two planted faults are listed as `[[fault]]` entries, each a patch in tests/faults/ that signoff applies to a copy of the project: one side of every ring left out (the ring check must fail) and one `c_tim` unit with its plates shorted (LVS must fail). To refresh the locked copy from the lead's lock, run `rsync -rl --exclude pending ../shared/lock/ .` in a checkout that has it beside.
 
 ## Repository
 
@@ -92,6 +139,7 @@ signoff/vco.toml includes the locked specification and lists every primitive cel
 |---|---|
 | leg/ | the Tcl package, one file a command, shared option parsing and view writers, and the KLayout PCell script |
 | blocks/vco/ | vco.tcl, the leg:: calls of the block |
-| tests/ | tcltest files; tests/cases/ holds inputs that the project writes |
+| checks/ | the project's own layout checks (ring, supply, LU.b, wide-metal spacing) |
+| tests/ | tcltest files; tests/cases/ holds inputs that the project writes, tests/faults/ the planted faults |
 | signoff/ | vco.toml, the locked vco.limits.toml, and pending |
 | doc/ | design_review.rst, the design review of the VCO plan |
