@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: prims test ring-check rule-check signoff clean
+.PHONY: prims test ring-check rule-check signoff oppoint clean
 
 # Primitive cells of the block script and of the test cases
 prims:
@@ -28,6 +28,10 @@ rule-check:
 
 signoff: prims
 	signoff run signoff/vco.toml
+
+# Operating point of the schematic at typ, fast and slow, tables in build/oppoint/tables.md
+oppoint: prims
+	sh scripts/oppoint.sh
 
 clean:
 	rm -rf build

@@ -96,8 +96,8 @@ proc leg::res_tracks {links} {
 proc leg::resarray {args} {
     set options [leg::parse leg::resarray {
         {-dev {device rppd} {}}
-        {-w size 0.5}
-        {-l size 5}
+        {-w size 1}
+        {-l size 4}
         {-units ratio {}}
         {-dummies count 1}
     } $args]

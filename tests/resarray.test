@@ -24,15 +24,15 @@ test resarray-1.1 {r_hys ports} -body {
 } -result {r1a r1b r2a r2b sub}
 
 test resarray-1.2 {r_hys group 1 holds one unit} -body {
-    count_devices [cell_view spice r_hys] rppd {r1* r1* sub} {w 0.5u l 5u}
+    count_devices [cell_view spice r_hys] rppd {r1* r1* sub} {w 1u l 4u}
 } -result 1
 
 test resarray-1.3 {r_hys group 2 holds nine units} -body {
-    count_devices [cell_view spice r_hys] rppd {r2* r2* sub} {w 0.5u l 5u}
+    count_devices [cell_view spice r_hys] rppd {r2* r2* sub} {w 1u l 4u}
 } -result 9
 
 test resarray-1.4 {r_hys dummies} -body {
-    count_devices [cell_view spice r_hys] rppd {sub sub sub} {w 0.5u l 5u}
+    count_devices [cell_view spice r_hys] rppd {sub sub sub} {w 1u l 4u}
 } -result 4
 
 test resarray-1.5 {r_hys holds nothing else} -body {
@@ -63,7 +63,7 @@ test resarray-2.1 {count and chain fail with one unit removed} -body {
         lappend kept $line
     }
     set copy [scratch_file r_hys_short.spice [join $kept \n]]
-    list $removed [count_devices $copy rppd {r2* r2* sub} {w 0.5u l 5u}] \
+    list $removed [count_devices $copy rppd {r2* r2* sub} {w 1u l 4u}] \
         [catch {series_chain $copy r2a r2b}]
 } -result {1 8 1}
 

@@ -1,0 +1,314 @@
+# Clock measurements on ngspice wrdata files
+
+namespace eval measure {
+    # Part of each transient skipped as settling, and the least count of
+    # full periods a frequency is taken from
+    variable settle 0.3
+    variable least_periods 5
+}
+
+# Read a file written by wrdata with wr_singlescale and wr_vecnames. Returns
+# a dict of path, names and columns (name -> list of values).
+proc measure::read_wrdata {path} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    # Header of vector names
+    set lines [split [string trimright $text] \n]
+    if {[string trim [lindex $lines 0]] eq ""} {
+        error "$path is empty"
+    }
+    set header [lindex $lines 0]
+    if {![regexp {^[\sA-Za-z0-9_.()#:+-]*$} $header]} {
+        error "$path:1: header does not parse"
+    }
+    set names [regexp -all -inline {\S+} $header]
+    if {[lindex $names 0] ne "time"} {
+        error "$path:1: header must begin with time, found \"[lindex $names 0]\""
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "$path:1: repeated vector name (write with wr_singlescale)"
+    }
+    set rows [lrange $lines 1 end]
+    if {[llength $rows] < 2} {
+        error "$path holds fewer than 2 rows of data"
+    }
+
+    # Screen the body for characters no %e number holds, which also keeps
+    # nan, inf and hex out (string is double would let them through), and
+    # for a leading zero, which Tcl reads as octal
+    set body [string range $text [string length $header] end]
+    if {[regexp -indices {[^-+0-9.eE \t\n]|(?:^|\s)[-+]?0[0-9]} $body where]} {
+        set number [regexp -all \n [string range $body 0 [lindex $where 1]]]
+        error "$path:[expr {$number + 1}]: line does not parse: [lindex $lines $number]"
+    }
+
+    # Check the field count and number form of each row
+    set count [llength $names]
+    set number 1
+    foreach row $rows {
+        incr number
+        if {[llength $row] != $count} {
+            error "$path:$number: expected $count fields, found [llength $row]"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "$path:$number: \"$value\" is not a number"
+            }
+        }
+    }
+
+    # Split into columns
+    set columns [dict create]
+    set index 0
+    foreach name $names {
+        dict set columns $name [lmap row $rows {lindex $row $index}]
+        incr index
+    }
+
+    set number 2
+    set last [lindex $rows 0 0]
+    foreach time [dict get $columns time] {
+        if {$time < $last} {
+            error "$path:$number: time goes back from $last to $time"
+        }
+        set last $time
+        incr number
+    }
+    return [dict create path $path names $names columns $columns]
+}
+
+proc measure::column {data name} {
+    if {![dict exists $data columns $name]} {
+        error "[dict get $data path] has no column $name"
+    }
+    return [dict get $data columns $name]
+}
+
+# Times where values cross level going up (rise) or down (fall), linearly
+# interpolated. A sample at or above the level counts as high, so rising
+# and falling crossings always alternate.
+proc measure::crossings {times values level edge} {
+    if {$edge ni {rise fall}} {
+        error "edge must be rise or fall, not \"$edge\""
+    }
+    set found {}
+    set before_time [lindex $times 0]
+    set before [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$edge eq "rise"} {
+            set crossed [expr {$before < $level && $value >= $level}]
+        } else {
+            set crossed [expr {$before >= $level && $value < $level}]
+        }
+        if {$crossed} {
+            lappend found [expr {$before_time + ($level - $before) * ($time - $before_time) / ($value - $before)}]
+        }
+        set before_time $time
+        set before $value
+    }
+    return $found
+}
+
+# Value at a time, interpolated between samples
+proc measure::value_at {times values at} {
+    set index [lsearch -sorted -real -bisect $times $at]
+    if {$index < 0} {
+        return [lindex $values 0]
+    }
+    if {$index >= [llength $times] - 1} {
+        return [lindex $values end]
+    }
+    set t1 [lindex $times $index]
+    set t2 [lindex $times $index+1]
+    set v1 [lindex $values $index]
+    set v2 [lindex $values $index+1]
+    if {$t2 == $t1} {
+        return $v2
+    }
+    return [expr {$v1 + ($v2 - $v1) * ($at - $t1) / ($t2 - $t1)}]
+}
+
+# Mean of values from start to stop by the trapezoid rule, the ends
+# interpolated
+proc measure::mean_between {times values start stop} {
+    if {$stop <= $start} {
+        error "empty span from $start to $stop"
+    }
+    set previous_time $start
+    set previous [value_at $times $values $start]
+    set area 0.0
+    foreach time $times value $values {
+        if {$time <= $start} {
+            continue
+        }
+        if {$time >= $stop} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($value + $previous) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous $value
+    }
+    set last [value_at $times $values $stop]
+    set area [expr {$area + 0.5 * ($last + $previous) * ($stop - $previous_time)}]
+    return [expr {$area / ($stop - $start)}]
+}
+
+# Frequency, duty and supply current of the out column after settling.
+# Returns a dict of state (running, low or high), f (Hz), period (s),
+# duty (%), idd (A), periods, level (V), start and note.
+proc measure::oscillation {data} {
+    variable settle
+    variable least_periods
+    set times [column $data time]
+    set out [column $data out]
+    set supply [column $data vddd]
+    set current [column $data idd]
+
+    # Settled part and the half-supply level
+    set first [lindex $times 0]
+    set end [lindex $times end]
+    set start [expr {$first + $settle * ($end - $first)}]
+    set level [expr {[mean_between $times $supply $start $end] / 2.0}]
+    if {$level <= 0} {
+        error "[dict get $data path]: vddd is not positive after settling"
+    }
+
+    set rising [lmap time [crossings $times $out $level rise] {
+        if {$time < $start} continue
+        set time
+    }]
+    set falling [lmap time [crossings $times $out $level fall] {
+        if {$time < $start} continue
+        set time
+    }]
+    set result [dict create level $level start $start note ""]
+
+    # Stopped oscillator: no crossing after settling
+    if {[llength $rising] + [llength $falling] == 0} {
+        return [stopped $result $times $out $current $start $end $level ""]
+    }
+
+    set periods [expr {[llength $rising] - 1}]
+    if {$periods < $least_periods} {
+        error "[dict get $data path]: out toggles but only [expr {max($periods, 0)}] full\
+            periods follow the settling time, $least_periods are needed; lengthen the transient"
+    }
+
+    # An output that stopped toggling well before the end counts as stopped,
+    # because the periods before it do not describe the final state.
+    set span [expr {[lindex $rising end] - [lindex $rising 0]}]
+    set period [expr {$span / $periods}]
+    set quiet [expr {$end - max([lindex $rising end], [lindex $falling end])}]
+    if {$quiet > 2.0 * $period} {
+        set note [format "out stops toggling at %.4g ns" \
+            [expr {($end - $quiet) * 1e9}]]
+        return [stopped $result $times $out $current $start $end $level $note]
+    }
+
+    # High time over the full periods. Crossings alternate, so each period
+    # holds exactly one falling edge.
+    set first_rise [lindex $rising 0]
+    set last_rise [lindex $rising end]
+    set high 0.0
+    foreach fall $falling {
+        if {$fall > $first_rise && $fall < $last_rise} {
+            set high [expr {$high + $fall}]
+        }
+    }
+    set high [expr {$high - [tcl::mathop::+ {*}[lrange $rising 0 end-1]]}]
+
+    dict set result state running
+    dict set result periods $periods
+    dict set result period $period
+    dict set result f [expr {1.0 / $period}]
+    dict set result duty [expr {100.0 * $high / $span}]
+    dict set result idd [mean_between $times $current $first_rise $last_rise]
+    return $result
+}
+
+# Figures of an output stuck at one level: duty 0 % low, 100 % high, and
+# the current averaged over the settled part
+proc measure::stopped {result times out current start end level note} {
+    set high [expr {[lindex $out end] >= $level}]
+    dict set result state [expr {$high ? "high" : "low"}]
+    dict set result periods 0
+    dict set result period 0.0
+    dict set result f 0.0
+    dict set result duty [expr {$high ? 100.0 : 0.0}]
+    dict set result idd [mean_between $times $current $start $end]
+    dict set result note $note
+    return $result
+}
+
+# Greatest value over every vce_ column and every row, with the column
+# and time where it occurs
+proc measure::vce_max {data} {
+    set times [column $data time]
+    set best ""
+    foreach name [dict get $data names] {
+        if {![string match vce_* $name]} {
+            continue
+        }
+        set values [column $data $name]
+        set peak [tcl::mathfunc::max {*}$values]
+        if {$best eq "" || $peak > [lindex $best 0]} {
+            set best [list $peak $name [lindex $times [lsearch -exact -real $values $peak]]]
+        }
+    }
+    if {$best eq ""} {
+        error "[dict get $data path] has no vce_ column"
+    }
+    return $best
+}
+
+# Least-squares line through the points; returns {slope intercept}
+proc measure::line_fit {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys] || $count < 2} {
+        error "a line fit needs at least 2 points with x and y each"
+    }
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0} {
+        error "a line fit needs at least 2 different x values"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$mean_y - $slope * $mean_x}]]
+}
+
+# Largest |y - fit| / fit in percent over the points. Where the fit is zero
+# or negative at a point, the ratio has no meaning, so pct is set to the
+# large value 1e3 and bad to 1. Returns a dict of pct, worst (index),
+# slope, intercept and bad.
+proc measure::nonlinearity {xs ys} {
+    lassign [line_fit $xs $ys] slope intercept
+    set result [dict create pct 0.0 worst 0 slope $slope intercept $intercept bad 0]
+    set index 0
+    foreach x $xs y $ys {
+        set fit [expr {$intercept + $slope * $x}]
+        if {$fit <= 0} {
+            dict set result bad 1
+            dict set result pct 1e3
+            dict set result worst $index
+            return $result
+        }
+        set deviation [expr {100.0 * abs($y - $fit) / $fit}]
+        if {$deviation > [dict get $result pct]} {
+            dict set result pct $deviation
+            dict set result worst $index
+        }
+        incr index
+    }
+    return $result
+}

@@ -1,0 +1,488 @@
+# Clock measurements and the tune post script
+
+package require tcltest
+namespace import ::tcltest::test ::tcltest::cleanupTests
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+set measure_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $measure_root benches measure.tcl]
+
+# Synthetic data
+
+# Values of a piecewise-linear wave, given as a flat list of time and
+# value, at times in rising order
+proc pwl_values {points times} {
+    set values {}
+    set index 0
+    set last [expr {[llength $points] - 2}]
+    foreach time $times {
+        while {$index < $last && [lindex $points $index+2] <= $time} {
+            incr index 2
+        }
+        lassign [lrange $points $index $index+3] t1 v1 t2 v2
+        if {$t2 eq "" || $time <= $t1 || $t2 == $t1} {
+            lappend values $v1
+        } else {
+            lappend values [expr {$v1 + ($v2 - $v1) * ($time - $t1) / ($t2 - $t1)}]
+        }
+    }
+    return $values
+}
+
+# Names and rows of a clock transient. The duty is the high time at half
+# of vddd, edges are linear ramps of the given rise time, and the clock
+# stops at until and holds low or high. Current is idd {base swing}, the
+# swing flowing while out is high; peaks adds {column time value} samples
+# to the constant vce columns.
+proc clock_data {args} {
+    set options [dict merge {
+        period 10e-9 duty 50 rise 50e-12 delay 1e-9 stop 200e-9 step 1e-9
+        vddd 3.3 vctrl 1.0 idd {1e-3 0} vce {vce_q1 0.8 vce_q2 0.9}
+        peaks {} until {} hold low
+    } $args]
+    dict with options {}
+    if {$until eq ""} {
+        set until $stop
+    }
+
+    # Corners of out
+    set high [expr {$period * $duty / 100.0}]
+    set corners {0.0 0.0}
+    for {set begin $delay} {$begin < $until && $begin + $high + $rise < $stop} \
+            {set begin [expr {$begin + $period}]} {
+        lappend corners $begin 0.0 [expr {$begin + $rise}] $vddd \
+            [expr {$begin + $high}] $vddd [expr {$begin + $high + $rise}] 0.0
+    }
+    if {$hold eq "high"} {
+        lappend corners [expr {max($until, [lindex $corners end-1])}] 0.0 \
+            [expr {max($until, [lindex $corners end-1]) + $rise}] $vddd
+    }
+    lappend corners $stop [lindex $corners end]
+
+    # Rows at every corner, peak and grid step
+    set times [lmap {time value} $corners {set time}]
+    foreach peak $peaks {
+        lappend times [lindex $peak 1]
+    }
+    for {set time 0.0} {$time < $stop} {set time [expr {$time + $step}]} {
+        lappend times $time
+    }
+    set times [lsort -real -unique $times]
+    set out [pwl_values $corners $times]
+
+    set names [list time out vctrl vddd idd {*}[dict keys $vce]]
+    set rows {}
+    foreach time $times level $out {
+        set row [list $time $level $vctrl $vddd \
+            [expr {[lindex $idd 0] + [lindex $idd 1] * $level / $vddd}]]
+        dict for {name value} $vce {
+            foreach peak $peaks {
+                if {[lindex $peak 0] eq $name && [lindex $peak 1] == $time} {
+                    set value [lindex $peak 2]
+                }
+            }
+            lappend row $value
+        }
+        lappend rows $row
+    }
+    return [list $names $rows]
+}
+
+# Write names and rows as wrdata does
+proc write_wrdata {path names rows} {
+    set channel [open $path w]
+    puts $channel [join [lmap name $names {format " %-14s" $name}] ""]
+    foreach row $rows {
+        puts $channel [join [lmap value $row {format " %.8e" $value}] ""]
+    }
+    close $channel
+    return $path
+}
+
+proc clock_file {name args} {
+    set folder [file join $::env(LEG_BUILD) measure data]
+    file mkdir $folder
+    return [write_wrdata [file join $folder $name.dat] {*}[clock_data {*}$args]]
+}
+
+proc clock_measure {args} {
+    return [measure::oscillation [measure::read_wrdata [clock_file clock {*}$args]]]
+}
+
+proc close_to {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# Ideal pulse source in ngspice
+
+# Run tests/cases/pulse40.sp once in its own folder and read what it wrote
+proc pulse_data {} {
+    global pulse_data measure_root
+    if {![info exists pulse_data]} {
+        set folder [file join $::env(LEG_BUILD) measure pulse40]
+        file delete -force $folder
+        file mkdir $folder
+        file copy [file join $measure_root tests cases pulse40.sp] $folder
+        puts "measure: running ngspice in $folder"
+        exec sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b pulse40.sp >ngspice.log 2>&1} \
+            sh $folder
+        set pulse_data [measure::read_wrdata [file join $folder pulse.dat]]
+    }
+    return $pulse_data
+}
+
+# The same data with out inverted, which swaps rising and falling edges
+proc swapped_pulse_data {} {
+    set data [pulse_data]
+    set out [lmap level [measure::column $data out] supply [measure::column $data vddd] {
+        expr {$supply - $level}
+    }]
+    dict set data columns out $out
+    return $data
+}
+
+test measure-1.1 {pulse source: f within 0.1 % of 100 MHz} -body {
+    set clock [measure::oscillation [pulse_data]]
+    list [dict get $clock state] [close_to [dict get $clock f] 100e6 100e3] \
+        [expr {[dict get $clock periods] >= 5}]
+} -result {running 1 1}
+
+test measure-1.2 {pulse source: duty 40 % within 0.2 points} -body {
+    close_to [dict get [measure::oscillation [pulse_data]] duty] 40.0 0.2
+} -result 1
+
+test measure-1.3 {pulse source: duty is not the 60 % of swapped edges} -body {
+    expr {abs([dict get [measure::oscillation [pulse_data]] duty] - 60.0) > 1.0}
+} -result 1
+
+test measure-1.4 {swapped edges give 60 %, which the 1.3 comparison refuses} -body {
+    set duty [dict get [measure::oscillation [swapped_pulse_data]] duty]
+    list [close_to $duty 60.0 0.2] [expr {abs($duty - 60.0) > 1.0}]
+} -result {1 0}
+
+test measure-1.5 {pulse source: 1 mA while high averages 0.4 mA} -body {
+    close_to [dict get [measure::oscillation [pulse_data]] idd] 0.4e-3 0.4e-6
+} -result 1
+
+# Frequency and duty on synthetic clocks
+test measure-2.1 {60 MHz at 47.75 % duty} -body {
+    set clock [clock_measure period [expr {1 / 60e6}] duty 47.75]
+    list [format %.4f [expr {[dict get $clock f] / 1e6}]] [format %.4f [dict get $clock duty]]
+} -result {60.0000 47.7500}
+
+test measure-2.2 {crossings interpolate between samples} -body {
+    list [measure::crossings {0 1 2 3 4} {0 1 3 1 0} 2.0 rise] \
+        [measure::crossings {0 1 2 3 4} {0 1 3 1 0} 2.0 fall]
+} -result {1.5 2.5}
+
+test measure-2.3 {only 3 full periods after settling is a bench error} -body {
+    clock_measure period 35e-9
+} -returnCodes error -match glob -result {*only 3 full periods*}
+
+test measure-2.4 {unknown edge} -body {
+    measure::crossings {0 1} {0 1} 0.5 both
+} -returnCodes error -result {edge must be rise or fall, not "both"}
+
+# Stopped oscillator
+test measure-3.1 {stuck low: f 0, duty 0 %} -body {
+    set clock [clock_measure until 0]
+    list [dict get $clock state] [dict get $clock f] [dict get $clock duty]
+} -result {low 0.0 0.0}
+
+test measure-3.2 {stuck high: f 0, duty 100 %} -body {
+    set clock [clock_measure until 0 hold high]
+    list [dict get $clock state] [dict get $clock f] [dict get $clock duty]
+} -result {high 0.0 100.0}
+
+test measure-3.3 {toggles only while settling, then stuck low} -body {
+    set clock [clock_measure until 40e-9]
+    list [dict get $clock state] [dict get $clock f] [dict get $clock duty]
+} -result {low 0.0 0.0}
+
+test measure-3.4 {stops high at 150 ns of 200 ns after 8 periods: stopped} -body {
+    set clock [clock_measure until 150e-9 hold high]
+    list [dict get $clock state] [dict get $clock f] [dict get $clock duty] \
+        [dict get $clock note]
+} -result {high 0.0 100.0 {out stops toggling at 150 ns}}
+
+# Supply current
+test measure-4.1 {constant 1.2 mA} -body {
+    close_to [dict get [clock_measure idd {1.2e-3 0}] idd] 1.2e-3 1e-12
+} -result 1
+
+test measure-4.2 {1 mA plus 2 mA while high at 40 % duty: 1.8 mA} -body {
+    # Stop at 205 ns, so the settled part from 61.5 ns holds no whole
+    # number of periods and averages about 1.774 mA. The 12 periods from
+    # the rising edge at 71.025 ns to the one at 191.025 ns give 1.8 mA.
+    set clock [clock_measure duty 40 stop 205e-9 idd {1e-3 2e-3}]
+    list [close_to [dict get $clock idd] 1.8e-3 1e-12] [dict get $clock periods]
+} -result {1 12}
+
+test measure-4.3 {stuck output: current over the settled part} -body {
+    close_to [dict get [clock_measure until 0 hold high idd {0.5e-3 1e-3}] idd] 1.5e-3 1e-12
+} -result 1
+
+# V_CE
+proc vce_case {columns peaks} {
+    lassign [measure::vce_max [measure::read_wrdata [clock_file vce vce $columns peaks $peaks]]] \
+        peak column time
+    return [list [format %.4f $peak] $column [format %.4g [expr {$time * 1e9}]]]
+}
+
+test measure-5.1 {peak in vce_q1, columns q1 q2} -body {
+    vce_case {vce_q1 0.8 vce_q2 0.9} {{vce_q1 120e-9 1.31}}
+} -result {1.3100 vce_q1 120}
+
+test measure-5.2 {peak in vce_q2, columns q1 q2} -body {
+    vce_case {vce_q1 0.9 vce_q2 0.8} {{vce_q2 120e-9 1.31}}
+} -result {1.3100 vce_q2 120}
+
+test measure-5.3 {peak in vce_q1, columns q2 q1} -body {
+    vce_case {vce_q2 0.9 vce_q1 0.8} {{vce_q1 120e-9 1.31}}
+} -result {1.3100 vce_q1 120}
+
+test measure-5.4 {peak in vce_q2, columns q2 q1} -body {
+    vce_case {vce_q2 0.8 vce_q1 0.9} {{vce_q2 120e-9 1.31}}
+} -result {1.3100 vce_q2 120}
+
+test measure-5.5 {peak at 3 ns, inside the settling time, counts} -body {
+    vce_case {vce_q1 0.8 vce_q2 0.9} {{vce_q2 3e-9 1.52}}
+} -result {1.5200 vce_q2 3}
+
+test measure-5.6 {no vce_ column} -body {
+    measure::vce_max [measure::read_wrdata [clock_file vce vce {}]]
+} -returnCodes error -match glob -result {*has no vce_ column}
+
+# Line fit. Nine points at vctrl 0.2 to 1.8 V on f = 50 + 50 vctrl MHz
+# (60 to 140 MHz) with one point moved by d. The fit moves by d times the
+# hat value 1/9 + (k - 4)(j - 4)/60 at point k for a move at point j, so
+# an end point keeps d (1 - 1/9 - 16/60) = 0.6222 d of its move:
+#   point 8 up 9:    fit 48 + 53 vctrl, 143.4 at 1.8 V, 5.6/143.4 = 3.9052 %
+#   point 8 down 9:  fit 52 + 47 vctrl, 136.6 at 1.8 V, 5.6/136.6 = 4.0996 %
+#   point 0 up 9:    fit 54 + 47 vctrl, 63.4 at 0.2 V, 5.6/63.4 = 8.8328 %
+#   point 0 down 9:  fit 46 + 53 vctrl, 56.6 at 0.2 V, 5.6/56.6 = 9.8940 %
+# Every other point stays within 1.4 MHz of its fit, at most 2.39 %.
+proc line_case {point move} {
+    set controls [lmap k {0 1 2 3 4 5 6 7 8} {expr {0.2 + 0.2 * $k}}]
+    set frequencies [lmap control $controls {expr {50.0 + 50.0 * $control}}]
+    lset frequencies $point [expr {[lindex $frequencies $point] + $move}]
+    set fit [measure::nonlinearity $controls $frequencies]
+    return [list [format %.4f [dict get $fit pct]] [dict get $fit worst] \
+        [format %.4f [dict get $fit intercept]] [format %.4f [dict get $fit slope]]]
+}
+
+test measure-6.1 {line: point 8 up 9 MHz} -body {
+    line_case 8 9.0
+} -result {3.9052 8 48.0000 53.0000}
+
+test measure-6.2 {line: point 8 down 9 MHz} -body {
+    line_case 8 -9.0
+} -result {4.0996 8 52.0000 47.0000}
+
+test measure-6.3 {line: point 0 up 9 MHz} -body {
+    line_case 0 9.0
+} -result {8.8328 0 54.0000 47.0000}
+
+test measure-6.4 {line: point 0 down 9 MHz} -body {
+    line_case 0 -9.0
+} -result {9.8940 0 46.0000 53.0000}
+
+test measure-6.5 {line: points on the line} -body {
+    lindex [line_case 4 0.0] 0
+} -result 0.0000
+
+test measure-6.6 {line: fit at or below zero gives 1e3} -body {
+    set fit [measure::nonlinearity {0.2 0.4 0.6 0.8 1.0} {0 0 0 0 0}]
+    list [dict get $fit pct] [dict get $fit bad]
+} -result {1e3 1}
+
+test measure-6.7 {line: one x value only} -body {
+    measure::line_fit {1.0 1.0 1.0} {1 2 3}
+} -returnCodes error -result {a line fit needs at least 2 different x values}
+
+# Reading wrdata files
+proc read_case_text {text} {
+    measure::read_wrdata [scratch_file case.dat $text]
+}
+
+set wrdata_header " time out vctrl vddd idd vce_q1\n"
+set wrdata_row " 1.00000000e-09  1.65000000e+00  1.00000000e+00  3.30000000e+00  1.00000000e-03  9.00000000e-01\n"
+
+test measure-7.1 {missing file} -body {
+    measure::read_wrdata [file join $::env(LEG_BUILD) measure nothing.dat]
+} -returnCodes error -match glob -result {*nothing.dat is missing}
+
+test measure-7.2 {empty file} -body {
+    read_case_text ""
+} -returnCodes error -match glob -result {*case.dat is empty}
+
+test measure-7.3 {garbled line} -body {
+    read_case_text "$wrdata_header$wrdata_row 2.0e-09 1.6 oops 3.3 1e-3 0.9\n"
+} -returnCodes error -match glob -result {*case.dat:3: line does not parse*}
+
+test measure-7.4 {nan} -body {
+    read_case_text "$wrdata_header$wrdata_row 2.0e-09 nan 1.0 3.3 1e-3 0.9\n"
+} -returnCodes error -match glob -result {*case.dat:3: line does not parse*}
+
+test measure-7.5 {a field short} -body {
+    read_case_text "$wrdata_header$wrdata_row 2.0e-09 1.6 1.0 3.3 1e-3\n"
+} -returnCodes error -match glob -result {*case.dat:3: expected 6 fields, found 5}
+
+test measure-7.6 {malformed number} -body {
+    read_case_text "$wrdata_header$wrdata_row 2.0e-09 1.6.1 1.0 3.3 1e-3 0.9\n"
+} -returnCodes error -match glob -result {*case.dat:3: "1.6.1" is not a number}
+
+test measure-7.7 {header without time, as written without wr_singlescale} -body {
+    read_case_text " v(out) vctrl\n 1.0 2.0\n 1.0 2.0\n"
+} -returnCodes error -match glob -result {*must begin with time*}
+
+test measure-7.8 {missing column} -body {
+    set data [clock_data]
+    lassign $data names rows
+    set path [write_wrdata [file join $::env(LEG_BUILD) measure data noidd.dat] \
+        [lreplace $names 4 4] [lmap row $rows {lreplace $row 4 4}]]
+    measure::oscillation [measure::read_wrdata $path]
+} -returnCodes error -match glob -result {*noidd.dat has no column idd}
+
+test measure-7.9 {time going back} -body {
+    read_case_text "$wrdata_header$wrdata_row 0.5e-09 1.6 1.0 3.3 1e-3 0.9\n"
+} -returnCodes error -match glob -result {*case.dat:3: time goes back*}
+
+# Whole post script
+
+# Write tune_<k>.dat files into a fresh run folder; each case is a list
+# of clock_data options
+proc tune_folder {name cases} {
+    set folder [file join $::env(LEG_BUILD) measure $name]
+    file delete -force $folder
+    file mkdir $folder
+    set point 0
+    foreach options $cases {
+        write_wrdata [file join $folder tune_$point.dat] {*}[clock_data {*}$options]
+        incr point
+    }
+    return $folder
+}
+
+# Nine points on f = 50 + 50 vctrl MHz with point 4 raised by 3 MHz. The
+# fit is 50.3333 + 50 vctrl, point 4 sits 2.6667 MHz above 100.3333 MHz,
+# 2.6578 %, and every other point 0.3333 MHz below, at most 0.55 %.
+proc tune_cases {} {
+    set duties {49 48.5 50 51 52.25 50 47.75 49.5 50.5}
+    set cases {}
+    foreach point {0 1 2 3 4 5 6 7 8} duty $duties {
+        set control [expr {0.2 + 0.2 * $point}]
+        set frequency [expr {50e6 + 50e6 * $control + ($point == 4 ? 3e6 : 0)}]
+        set options [list period [expr {1.0 / $frequency}] duty $duty vctrl $control \
+            idd [list [expr {1.1e-3 + 0.01e-3 * $point}] 0]]
+        if {$point == 2} {
+            lappend options idd {1.0e-3 0.6e-3}
+        }
+        if {$point == 6} {
+            lappend options peaks {{vce_q1 3e-9 1.372}}
+        }
+        lappend cases $options
+    }
+    return $cases
+}
+
+# Run the post script on a folder; returns {status stdout stderr}
+proc run_tune_post {folder} {
+    global measure_root
+    set status 0
+    if {[catch {exec env SIGNOFF_DIR=$folder tclsh \
+            [file join $measure_root benches tune_post.tcl] \
+            >$folder.out 2>$folder.err} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error $message
+        }
+        set status [lindex $code 2]
+    }
+    return [list $status [read_text $folder.out] [read_text $folder.err]]
+}
+
+proc printed_figures {text} {
+    return [regexp -all -inline -line {^\S+ = .*$} $text]
+}
+
+test measure-8.1 {nine points: exactly the nine figures} -body {
+    lassign [run_tune_post [tune_folder tune_good [tune_cases]]] status output errors
+    list $status [printed_figures $output] $errors
+} -result {0 {{vc_low_v = 0.2000} {vc_high_v = 1.8000} {f_low_mhz = 60.0000} {f_high_mhz = 140.0000} {nonlin_pct = 2.6578} {duty_min_pct = 47.7500} {duty_max_pct = 52.2500} {idd_max_ma = 1.30000} {vce_max_v = 1.3720}} {}}
+
+test measure-8.2 {nine points: one progress line a point, none with =} -body {
+    lassign [run_tune_post [tune_folder tune_good [tune_cases]]] status output errors
+    set lines [split [string trimright $output] \n]
+    list [llength [lsearch -all -glob $lines "tune: point * vctrl *"]] \
+        [llength [lsearch -all -glob [lrange $lines 0 end-9] *=*]]
+} -result {9 0}
+
+test measure-8.3 {every point stuck high: f 0, duty 100 %, nonlinearity 1e3} -body {
+    set cases [lmap k {0 1 2 3 4 5 6 7 8} {list until 0 hold high vctrl [expr {0.2 + 0.2 * $k}]}]
+    lassign [run_tune_post [tune_folder tune_stuck $cases]] status output errors
+    list $status [lrange [printed_figures $output] 2 6] \
+        [regexp {zero or negative} $output]
+} -result {0 {{f_low_mhz = 0.0000} {f_high_mhz = 0.0000} {nonlin_pct = 1000.0000} {duty_min_pct = 100.0000} {duty_max_pct = 100.0000}} 1}
+
+# Each broken folder must exit non-zero with no figure and say why
+proc broken_run {name change reason} {
+    set folder [tune_folder $name [tune_cases]]
+    apply [list folder $change] $folder
+    lassign [run_tune_post $folder] status output errors
+    list [expr {$status != 0}] [printed_figures $output] [string match "tune_post: *$reason*" $errors]
+}
+
+test measure-9.1 {no tune file at all} -body {
+    broken_run tune_none {
+        file delete {*}[glob -directory $folder tune_*.dat]
+    } {no tune_*.dat}
+} -result {1 {} 1}
+
+test measure-9.2 {tune_4.dat missing} -body {
+    broken_run tune_gap {
+        file delete [file join $folder tune_4.dat]
+        write_wrdata [file join $folder tune_9.dat] {*}[clock_data]
+    } {tune_4.dat is missing}
+} -result {1 {} 1}
+
+test measure-9.3 {empty file} -body {
+    broken_run tune_empty {
+        close [open [file join $folder tune_3.dat] w]
+    } {tune_3.dat is empty}
+} -result {1 {} 1}
+
+test measure-9.4 {garbled line} -body {
+    broken_run tune_garbled {
+        set channel [open [file join $folder tune_5.dat] a]
+        puts $channel " 2.10000000e-07  3.3 1.0 3.3 1.0e-3 #garbled"
+        close $channel
+    } {tune_5.dat:* does not parse}
+} -result {1 {} 1}
+
+test measure-9.5 {missing vddd column} -body {
+    broken_run tune_column {
+        lassign [clock_data] names rows
+        write_wrdata [file join $folder tune_7.dat] [lreplace $names 3 3] \
+            [lmap row $rows {lreplace $row 3 3}]
+    } {tune_7.dat has no column vddd}
+} -result {1 {} 1}
+
+test measure-9.6 {eight points} -body {
+    broken_run tune_eight {
+        file delete [file join $folder tune_8.dat]
+    } {8 tune points}
+} -result {1 {} 1}
+
+test measure-9.7 {too few periods at one point} -body {
+    broken_run tune_short {
+        write_wrdata [file join $folder tune_0.dat] {*}[clock_data period 35e-9 vctrl 0.2]
+    } {only 3 full periods}
+} -result {1 {} 1}
+
+test measure-9.8 {unequal spacing of vctrl} -body {
+    broken_run tune_spacing {
+        write_wrdata [file join $folder tune_3.dat] {*}[clock_data vctrl 0.9]
+    } {point 3: vctrl 0.9000 V}
+} -result {1 {} 1}
+
+cleanupTests

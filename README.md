@@ -85,7 +85,7 @@ A MOS pair has ports `da ga db gb s` and `w` or `sub`, with the sources tied.
 
     leg::resarray NAME -units {a b ...} [-dev rppd] [-w W] [-l L] [-dummies N]
 
-Unit rppd strips of W × L um (default 0.5 × 5 um) from the kit's generator, with `bar 0`, stand side by side in one row. Group k is a chain of its units in series, so its resistance is the group's count times the unit's. The groups are interleaved as `leg::mirror` orders its units ({1 9} puts the single unit in the middle). N dummy strips (default 1) stand at each end, with both heads on `sub`, and a p+ tie runs across the row. Magic writes rppd without the EXTBlock layer (111/0), so leg/extblock.py adds it to the GDS over every resistor body, as the kit's PCell draws it. The kit's DRC deck does not flag a missing EXTBlock, so the tests check this step.
+Unit rppd strips of W × L um (default 1 × 4 um, about 1.2 kOhm, so that r_hys settles fast against the comparator input) from the kit's generator, with `bar 0`, stand side by side in one row. Group k is a chain of its units in series, so its resistance is the group's count times the unit's. The groups are interleaved as `leg::mirror` orders its units ({1 9} puts the single unit in the middle). N dummy strips (default 1) stand at each end, with both heads on `sub`, and a p+ tie runs across the row. Magic writes rppd without the EXTBlock layer (111/0), so leg/extblock.py adds it to the GDS over every resistor body, as the kit's PCell draws it. The kit's DRC deck does not flag a missing EXTBlock, so the tests check this step.
 
 | port | meaning |
 |---|---|
