@@ -38,9 +38,10 @@ Severity is high, medium or low, or "not a fault" where the plan was right.
      - No mirror is ever switched off. ``m_out`` sources K·Ic continuously
        and ``m_dis`` sinks 2K·Ic as the tail of ``q_sw``. Only the pair
        switches, and it steers the tail at the capacitor node.
-     - tune bench at the three corners, on the schematic and after
-       extraction, with td measured and entered in the design notes,
-       not run yet
+     - tune bench at the three corners on the schematic, commit 9da1c2e:
+       f_high 142.7 to 154.9 MHz, td 255 to 790 ps (design notes,
+       sections Operating point and Results of the tune bench); after
+       extraction not run yet
    * - 2
      - Every reversal overshoots by K·Ic·td/C, which adds 4·td to the period.
        With the 150 ps allowed for comparator and mirrors, f_high at slow was
@@ -55,7 +56,9 @@ Severity is high, medium or low, or "not a fault" where the plan was right.
        deck include td and are compared at td = 0 and 200 ps. The startup row
        counts at least 5 cycles at vc_low from 1.1 to 1.6 µs and no longer
        implies a floor on f(vc_mid).
-     - charge-time test, and tune and startup at slow, not run yet
+     - charge-time test (tests/charge_time.test, within 1 % at td = 0 and
+       200 ps) and tune at slow on the schematic (f_high 154.9 MHz); the
+       startup bench is not run yet
    * - 3
      - One CML stage with a 1.0 V swing has a gain of 9.7 at 27 C and 7.3 at
        125 C. Through the 0.1 tap of ``r_hys`` the loop gain is 0.97 and
@@ -66,8 +69,10 @@ Severity is high, medium or low, or "not a fault" where the plan was right.
      - A fully switched stage with a swing of I_h·R_L drives the divider. The
        comparator ahead of it keeps the loop gain through the tap at 10 or
        more at 125 C.
-     - bench that measures the window at the capacitor at the three
-       corners, not run yet
+     - window bench at the three corners on the schematic, commit 9da1c2e:
+       the window is 0.039 to 0.077 of the swing, not 0.1, so the finding
+       stands open in a new form (design notes, section Window at the
+       capacitor)
    * - 4
      - The ``q_sw`` collector sat one diode drop below ``vdda`` with the
        emitter fixed. V_CE(on) then fell from 0.4 V at 25 µA to 0.14 V at
@@ -80,7 +85,9 @@ Severity is high, medium or low, or "not a fault" where the plan was right.
        every corner and both ends of the range, and finding 13 tightened it.
        Every other npn13G2 collector gets the same treatment or an hv_nmos
        cascode.
-     - vce rows of tune, push, startup and mc, not run yet
+     - vce_tune on the schematic at the three corners, commit 9da1c2e
+       (at most 1.387 V); the V_CE table of the design notes shows static
+       values outside 0.3 V to 0.9 V; push, startup and mc not run yet
    * - 5
      - The first plan let the tail and mirror drain voltages follow
        ``vdda``. With an Early voltage near 50 V for 1 µm hv devices, each
@@ -103,8 +110,9 @@ Severity is high, medium or low, or "not a fault" where the plan was right.
        every MOS that must be saturated. It is tabulated at typ, fast and
        slow and at both ends of the range (the architecture, section
        Operating point).
-     - operating-point table of the design notes and the duty rows at
-       slow, not run yet
+     - operating-point tables of the design notes (make oppoint, commit
+       9da1c2e), which flag margins under 100 mV still open, and the duty
+       rows at slow on the schematic (51.2 % to 52.4 %)
    * - 7
      - The linearity figures of 5 % and 1.2 % came from a follower biased at
        90 to 225 µA. An Ic of 25 µA needs an R_vi of about 24 kΩ, which the
@@ -116,7 +124,9 @@ Severity is high, medium or low, or "not a fault" where the plan was right.
      - The operating point gives R_vi (about 50 kΩ at Ic ≈ 12 µA). The
        follower is to be measured at that point, and if it misses, the
        converter gets a defined offset or local feedback.
-     - tune linearity at the three corners, not run yet
+     - tune linearity on the schematic, commit 9da1c2e: 2.51 % at typ,
+       4.63 % at fast, 2.41 % at slow, with R_vi of 206 kΩ at Ic of 1.4 to
+       4.2 µA at typ (design notes, section Follower linearity)
    * - 8
      - The five mc rows were taken as binding at fast and slow as well, which
        would cost 240 runs.
@@ -151,7 +161,8 @@ Severity is high, medium or low, or "not a fault" where the plan was right.
      - The duty is budgeted at the highest frequency as ``m_out`` 1.8 points,
        ``m_cp`` and ``m_dis`` 0.5, comparator asymmetry 0.3 and ``buf`` skew
        0.3 (15 ps), which totals 2.9 against the 3 point limit.
-     - tune and mc duty rows, not run yet
+     - tune duty rows on the schematic, commit 9da1c2e: 50.0 % to 52.4 %
+       over the three corners; mc not run yet
    * - 12
      - If ``m_vi`` conducts before ``bias`` has started, ``m_out`` charges
        ``c_tim`` towards ``vdda`` at about 10 V/µs while the ``q_sw``
@@ -169,7 +180,10 @@ Severity is high, medium or low, or "not a fault" where the plan was right.
      - medium
      - The ``q_sw`` bases swing 0.3 V to 0.4 V from their own follower.
        Static V_CE is 0.3 V to 0.9 V, with a transient peak of at most 1.3 V.
-     - vce rows of every transient bench, not run yet
+     - vce_tune on the schematic (at most 1.387 V at fast); the ``q_sw``
+       bases are driven by the switched stage with about 0.5 V of swing, not
+       0.3 V to 0.4 V, and side B peaks at 1.38 V at fast (design notes,
+       section Open points); other benches not run yet
    * - 14
      - With ``m_out`` at {1 2} and C = 1.6 pF, f_high stays above 120 MHz at
        typ and fast and fails only at slow. At C = 1.4 pF it would pass at

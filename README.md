@@ -129,6 +129,18 @@ A check that cannot run (a missing layout, record or pin, or a line it cannot re
 
 The LU.b script is stricter than the kit's deck on one point. The deck flags an N+ region only when no part of it lies within 20 um of a tie, while the script flags every part beyond 20 um, as the rule's text asks. The tests hold cases (an N+ strip reaching 20.05 um) that the script fails and the deck passes.
 
+## Benches
+
+The benches are ngspice decks in benches/ with a `.control` script, run by `signoff` on the vco netlist at each locked corner, and tclsh post scripts that turn their waveforms into figures.
+
+| bench | runs | prints |
+|---|---|---|
+| tune | nine control voltages from 1.0 V to 1.8 V, 300 ns each from power-up | vc_low_v, vc_high_v, f_low_mhz, f_high_mhz, nonlin_pct, duty_min_pct, duty_max_pct, idd_max_ma, vce_max_v |
+| window | vc_low and vc_high | the two thresholds at the capacitor, the window, the swing of `sb` and their ratio |
+| oppoint | `make oppoint`, at typ, fast and slow and both ends of the range | node voltages, saturation margins and V_CE tables in build/oppoint/tables.md |
+
+To run one bench at one corner on the schematic, type `signoff sim signoff/vco.toml tune --schematic --corner typ`. benches/charge_time.tcl holds the first-order period calculation, and benches/ideal.sp the ideal-element deck that its test compares against. The design and its figures are described in doc/design.md.
+
 ## Sign-off
 
 signoff/vco.toml includes the locked specification and lists every primitive cell as its own DRC and LVS item: the cells of the block script blocks/vco/vco.tcl and the test cells of tests/cases/. The `vco` cell is listed with no layout yet. Two planted faults are listed as `[[fault]]` entries, each a patch in tests/faults/ that signoff applies to a copy of the project: one side of every ring left out (the ring check must fail) and one `c_tim` unit with its plates shorted (LVS must fail). To refresh the locked copy from the lead's lock, run `rsync -rl --exclude pending ../shared/lock/ .` in a checkout that has it beside.
@@ -138,8 +150,10 @@ signoff/vco.toml includes the locked specification and lists every primitive cel
 | path | content |
 |---|---|
 | leg/ | the Tcl package, one file a command, shared option parsing and view writers, and the KLayout PCell script |
-| blocks/vco/ | vco.tcl, the leg:: calls of the block |
+| blocks/vco/ | vco.tcl, the leg:: calls of the block, and vco.spice, the hand-written schematic |
+| benches/ | ngspice decks and their tclsh post scripts |
+| scripts/ | oppoint.sh, which runs the operating-point bench at every corner |
 | checks/ | the project's own layout checks (ring, supply, LU.b, wide-metal spacing) |
 | tests/ | tcltest files; tests/cases/ holds inputs that the project writes, tests/faults/ the planted faults |
 | signoff/ | vco.toml, the locked vco.limits.toml, and pending |
-| doc/ | design_review.rst, the design review of the VCO plan |
+| doc/ | design.md, the design notes, and design_review.rst, the design review of the VCO plan |
