@@ -113,19 +113,7 @@ proc leg::capbank_unit {unit} {
         set cell $capbank_units($unit)
         set path [file join $build mag $cell.mag]
     } else {
-        units microns
-        set cell [magic::gencell_makecell sg13g2::cap_cmim \
-            w $unit l $unit nx 1 ny 1 guard 0 doports 0]
-
-        # Save it so that its shapes can be read back
-        set here [cellname list window]
-        file mkdir [file join $build mag]
-        set path [file join $build mag $cell.mag]
-        load $cell
-        cellname filepath $cell [file join $build mag]
-        save
-        load $here
-        units internal
+        lassign [leg::generate sg13g2::cap_cmim w $unit l $unit nx 1 ny 1 guard 0 doports 0] cell path
         set capbank_units($unit) $cell
     }
     set rects [leg::mag_rects $path]

@@ -2,7 +2,6 @@
 
 # Generate a unit device with the kit's generator and read its shapes
 proc leg::mos_unit {device w l} {
-    variable build
     variable mos_units
     set generator sg13g2::[dict get $leg::devices $device]
 
@@ -14,20 +13,7 @@ proc leg::mos_unit {device w l} {
         return $mos_units($key)
     }
 
-    # The generators misdraw contacts unless Magic works in microns
-    units microns
-    set cell [magic::gencell_makecell $generator \
-        w $w l $l nf 1 topc 1 botc 0 guard 0 doports 0]
-
-    # Save it so that its shapes can be read back
-    set here [cellname list window]
-    file mkdir [file join $build mag]
-    set path [file join $build mag $cell.mag]
-    load $cell
-    cellname filepath $cell [file join $build mag]
-    save
-    load $here
-    units internal
+    lassign [leg::generate $generator w $w l $l nf 1 topc 1 botc 0 guard 0 doports 0] cell path
     set rects [leg::mag_rects $path]
 
     # Sort metal2 pieces into source, drain and gate pad
@@ -185,7 +171,11 @@ proc leg::mos_row {device w l slots gate_nets rail_nets body {cascode {}}} {
     }}
 
     # Lower row: rails below, gate rail above
-    set low_y [expr {min([lindex [dict get $unit source] 1], [lindex [dict get $unit drain] 1]) - $gap}]
+    # A second tap runs under the lower row, so that no part of a tall row
+    # lies more than 20 um from a tie (LU.b)
+    set lower_tap_y2 [expr {$dy1 - 120}]
+    set lower_tap_y1 [expr {$lower_tap_y2 - $tap_height}]
+    set low_y [expr {min([lindex [dict get $unit source] 1], [lindex [dict get $unit drain] 1], $lower_tap_y1) - $gap}]
     apply $stack [concat $rail_nets [list $body]] $low_y -1
     set high_y [apply $stack $gate_nets [expr {[lindex [dict get $unit gate] 3] + $gap}] 1]
     for {set slot 0} {$slot < $count} {incr slot} {
@@ -197,7 +187,7 @@ proc leg::mos_row {device w l slots gate_nets rail_nets body {cascode {}}} {
         }
         apply $wire $unit $x 0 $nets -1
     }
-    set well_y1 [lindex [dict get $unit outline] 1]
+    set well_y1 [expr {min([lindex [dict get $unit outline] 1], $lower_tap_y1 - $well_margin)}]
     set well_x2 [expr {$count * $pitch + [lindex [dict get $unit outline] 2]}]
 
     # Upper row, upside down: gate rail below it, rails above it
@@ -258,6 +248,12 @@ proc leg::mos_row {device w l slots gate_nets rail_nets body {cascode {}}} {
     set tap_middle [expr {($tap_y1 + $tap_y2) / 2}]
     lappend shapes [list via1 -$stub_half [expr {$tap_middle - 20}] $stub_half [expr {$tap_middle + 20}]]
     apply $stub -$stub_half $stub_half [expr {$tap_middle + 32}] $body
+    lappend shapes [list $tap_diffusion $tap_x1 $lower_tap_y1 $tap_x2 $lower_tap_y2]
+    lappend shapes [list $tap_contact [expr {$tap_x1 + 20}] [expr {$lower_tap_y1 + 20}] \
+        [expr {$tap_x2 - 20}] [expr {$lower_tap_y2 - 20}]]
+    lappend shapes [list metal1 $tap_x1 $lower_tap_y1 $tap_x2 $lower_tap_y2]
+    set lower_middle [expr {($lower_tap_y1 + $lower_tap_y2) / 2}]
+    lappend shapes [list via1 -$stub_half [expr {$lower_middle - 20}] $stub_half [expr {$lower_middle + 20}]]
 
     # Upper dummies reach the tap with a via1 instead of a rail
     if {$cascode ne ""} {

@@ -2,21 +2,8 @@
 
 # Generate a unit rppd strip and read its shapes
 proc leg::rppd_unit {w l} {
-    variable build
-
     # Bar contacts break CntB.h1, and the cell carries its own tie
-    units microns
-    set cell [magic::gencell_makecell sg13g2::rppd \
-        w $w l $l m 1 nx 1 bar 0 guard 0 doports 0]
-
-    set here [cellname list window]
-    file mkdir [file join $build mag]
-    set path [file join $build mag $cell.mag]
-    load $cell
-    cellname filepath $cell [file join $build mag]
-    save
-    load $here
-    units internal
+    lassign [leg::generate sg13g2::rppd w $w l $l m 1 nx 1 bar 0 guard 0 doports 0] cell path
     set rects [leg::mag_rects $path]
 
     # Sort the head pads into top and bottom

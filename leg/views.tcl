@@ -127,3 +127,22 @@ proc leg::finish {name subckt_ports lines header {definitions {}}} {
     close $out
     return $name
 }
+
+# Draw a device with one of the kit's generators into a cell of its own,
+# saved under build/mag so that its shapes can be read back. Returns the
+# cell name and the path of its file.
+proc leg::generate {generator args} {
+    variable build
+
+    # The generators misdraw contacts unless Magic works in microns
+    units microns
+    set cell [magic::gencell_makecell $generator {*}$args]
+    set here [cellname list window]
+    file mkdir [file join $build mag]
+    load $cell
+    cellname filepath $cell [file join $build mag]
+    save
+    load $here
+    units internal
+    return [list $cell [file join $build mag $cell.mag]]
+}
