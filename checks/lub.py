@@ -6,9 +6,14 @@ import sys
 
 import klayout.db as db
 
-NAME = "lub"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gdscell import Check, flat_region  # noqa: E402
+
+CHECK = Check("lub")
+say = CHECK.say
+fail = CHECK.fail
+
 LIMIT = 20.0
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # Sides of the polygon that stands in for the 20 um circle
 CIRCLE_SIDES = 256
@@ -16,62 +21,6 @@ CIRCLE_SIDES = 256
 # Sample points of one region when its greatest distance is measured
 SAMPLES = 4000
 SAMPLE_STEP = 0.05
-
-
-def say(text):
-    print(f"{NAME}: {text}", flush=True)
-
-
-def fail(text):
-    print(f"{NAME}: FAIL: {text}", file=sys.stderr, flush=True)
-    sys.exit(2)
-
-
-def load_cell(arguments):
-    if len(arguments) not in (1, 2):
-        fail("usage: lub.py FILE.gds [CELL]")
-    path = arguments[0]
-
-    # Read the file, which must be GDS
-    if not os.path.isfile(path):
-        fail(f"{path}: no such file")
-    try:
-        with open(path, "rb") as stream:
-            head = stream.read(4)
-    except OSError as error:
-        fail(f"{path}: cannot be read: {error}")
-    if head != GDS_HEADER:
-        fail(f"{path}: not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        fail(f"{path}: unreadable GDS: {error}")
-    say(f"read {path}, database unit {layout.dbu} um")
-
-    # Pick the cell
-    tops = [cell.name for cell in layout.top_cells()]
-    if len(arguments) == 2:
-        cell = layout.cell(arguments[1])
-        if cell is None:
-            fail(f"{path}: no cell {arguments[1]} (top cells: {' '.join(tops) or 'none'})")
-    elif len(tops) == 0:
-        fail(f"{path}: no top cell")
-    elif len(tops) > 1:
-        fail(f"{path}: {len(tops)} top cells ({' '.join(tops)}), name one")
-    else:
-        cell = layout.cell(tops[0])
-    if cell.bbox().empty():
-        fail(f"{path}: cell {cell.name} is empty")
-    say(f"cell {cell.name}, flattened")
-    return layout, cell
-
-
-def flat_region(layout, cell, layer, datatype):
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def circle(radius):
@@ -135,7 +84,7 @@ def farthest_point(part, tie_edges, dbu):
 
 
 def main(arguments):
-    layout, cell = load_cell(arguments)
+    layout, cell = CHECK.load_cell(arguments)
     dbu = layout.dbu
 
     # Collect the layers

@@ -6,8 +6,13 @@ import sys
 
 import klayout.db as db
 
-NAME = "wide_metal"
-GDS_HEADER = b"\x00\x06\x00\x02"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gdscell import Check, flat_region  # noqa: E402
+
+CHECK = Check("wide_metal")
+say = CHECK.say
+fail = CHECK.fail
+
 
 # Rule, layer name, GDS layer, space, width and run in um (kit keys M1_e,
 # M1_f, Mn_e, Mn_f, TM2_bR). A line must be wider than the width, and the
@@ -28,62 +33,6 @@ RULES = [
 
 # Inductor marker, whose TopMetal2 is not taken as a wide line
 INDUCTOR = (27, 0)
-
-
-def say(text):
-    print(f"{NAME}: {text}", flush=True)
-
-
-def fail(text):
-    print(f"{NAME}: FAIL: {text}", file=sys.stderr, flush=True)
-    sys.exit(2)
-
-
-def load_cell(arguments):
-    if len(arguments) not in (1, 2):
-        fail("usage: wide_metal.py FILE.gds [CELL]")
-    path = arguments[0]
-
-    # Read the file, which must be GDS
-    if not os.path.isfile(path):
-        fail(f"{path}: no such file")
-    try:
-        with open(path, "rb") as stream:
-            head = stream.read(4)
-    except OSError as error:
-        fail(f"{path}: cannot be read: {error}")
-    if head != GDS_HEADER:
-        fail(f"{path}: not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        fail(f"{path}: unreadable GDS: {error}")
-    say(f"read {path}, database unit {layout.dbu} um")
-
-    # Pick the cell
-    tops = [cell.name for cell in layout.top_cells()]
-    if len(arguments) == 2:
-        cell = layout.cell(arguments[1])
-        if cell is None:
-            fail(f"{path}: no cell {arguments[1]} (top cells: {' '.join(tops) or 'none'})")
-    elif len(tops) == 0:
-        fail(f"{path}: no top cell")
-    elif len(tops) > 1:
-        fail(f"{path}: {len(tops)} top cells ({' '.join(tops)}), name one")
-    else:
-        cell = layout.cell(tops[0])
-    if cell.bbox().empty():
-        fail(f"{path}: cell {cell.name} is empty")
-    say(f"cell {cell.name}, flattened")
-    return layout, cell
-
-
-def flat_region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def unit(edge):
@@ -139,12 +88,12 @@ def check_rule(rule, layout, cell):
 
     # Keep the parts wider than the width. An opening by half the width
     # drops a line of exactly that width, so the test is strict.
-    metal = flat_region(layout, cell, layer)
+    metal = flat_region(layout, cell, *layer)
     if metal.is_empty():
         return 0, []
     source = metal
     if layer_name == "TopMetal2":
-        source = metal - flat_region(layout, cell, INDUCTOR)
+        source = metal - flat_region(layout, cell, *INDUCTOR)
     wide = source.sized(-half).sized(half) & metal
     metal_edges = list(metal.edges().each())
     wide_edges = list((wide.edges() & metal.edges()).each())
@@ -191,7 +140,7 @@ def check_rule(rule, layout, cell):
 
 
 def main(arguments):
-    layout, cell = load_cell(arguments)
+    layout, cell = CHECK.load_cell(arguments)
     dbu = layout.dbu
 
     # Run every rule

@@ -167,8 +167,10 @@ proc gds_real {bytes} {
     return [expr {$sign * $fraction / 2.0**56 * 16.0**($exponent - 64)}]
 }
 
-# Structures of a GDS file as a dict of name -> {shapes references}, in
-# database units, and the size of a database unit in um
+# Structures of a GDS file as a dict of name -> {shapes polygons references},
+# in database units, and the size of a database unit in um. Shapes are
+# bounding boxes of every boundary, path and box; polygons are the
+# boundaries as {layer datatype points}; paths counts the paths.
 proc gds_read {path} {
     set channel [open $path rb]
     set data [read $channel]
@@ -194,11 +196,23 @@ proc gds_read {path} {
             }
             6 {
                 set structure [string trimright $body \0]
-                dict set structures $structure {shapes {} references {}}
+                dict set structures $structure {shapes {} polygons {} paths 0 references {}}
             }
             8 - 9 - 45 {
                 set element shape
+                set boundary [expr {$type == 8}]
+                if {$type == 9} {
+                    dict incr structures $structure paths
+                }
                 set width 0
+                set shape_layer -1
+                set shape_datatype -1
+            }
+            13 {
+                binary scan $body S shape_layer
+            }
+            14 - 22 {
+                binary scan $body S shape_datatype
             }
             10 - 11 {
                 set element reference
@@ -238,6 +252,11 @@ proc gds_read {path} {
                     set xs [lmap {x y} $points {set x}]
                     set ys [lmap {x y} $points {set y}]
                     set half [expr {$width / 2.0}]
+                    if {$boundary} {
+                        dict with structures $structure {
+                            lappend polygons [list $shape_layer $shape_datatype $points]
+                        }
+                    }
                     dict with structures $structure {
                         lappend shapes [list \
                             [expr {[tcl::mathfunc::min {*}$xs] - $half}] \

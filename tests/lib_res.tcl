@@ -54,86 +54,23 @@ proc series_chain {path start end} {
 # without rotation, reflection, magnification or arrays are taken, and any
 # other placement is an error.
 proc gds_layer_polygons {path cell layer datatype} {
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
-
-    set structures [dict create]
-    set unit 0.001
-    set structure ""
-    set element ""
-    set offset 0
-    set size [string length $data]
-    while {$offset + 4 <= $size} {
-        binary scan $data @${offset}Sucu length type
-        if {$length < 4} {
-            break
-        }
-        set body [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
-        incr offset $length
-        switch -- $type {
-            3 {
-                set unit [expr {[gds_real [string range $body 8 15]] * 1e6}]
-            }
-            6 {
-                set structure [string trimright $body \0]
-                dict set structures $structure {polygons {} references {}}
-            }
-            8 {
-                set element boundary
-                set shape_layer -1
-                set shape_datatype -1
-            }
-            9 - 11 {
-                error "$path: $structure holds a path or an array, which this reader does not take"
-            }
-            10 {
-                set element reference
-            }
-            12 {
-                set element text
-            }
-            13 {
-                binary scan $body S shape_layer
-            }
-            14 {
-                binary scan $body S shape_datatype
-            }
-            16 {
-                binary scan $body I* points
-            }
-            18 {
-                set child [string trimright $body \0]
-            }
-            26 - 27 - 28 {
-                # Only the identity is taken
-                if {$type == 26} {
-                    binary scan $body Su value
-                    set identity [expr {$value == 0}]
-                } else {
-                    set value [gds_real $body]
-                    set identity [expr {$value == ($type == 27 ? 1.0 : 0.0)}]
-                }
-                if {$element eq "reference" && !$identity} {
-                    error "$path: $structure places $child turned, reflected or scaled"
-                }
-            }
-            17 {
-                if {$element eq "boundary"} {
-                    dict with structures $structure {
-                        lappend polygons [list $shape_layer $shape_datatype $points]
-                    }
-                } elseif {$element eq "reference"} {
-                    dict with structures $structure {
-                        lappend references [list $child {*}$points]
-                    }
-                }
-                set element ""
-            }
-        }
-    }
+    lassign [gds_read $path] structures unit
     if {![dict exists $structures $cell]} {
         error "$path: no structure $cell"
+    }
+
+    # Take only boundaries, and placements with no turn, reflection, scale
+    # or array
+    dict for {name structure} $structures {
+        if {[dict get $structure paths] > 0} {
+            error "$path: $name holds a path, which this reader does not take"
+        }
+        foreach reference [dict get $structure references] {
+            lassign $reference child flags magnification angle columns rows points
+            if {$flags != 0 || $magnification != 1.0 || $angle != 0.0 || [llength $points] != 2} {
+                error "$path: $name places $child turned, reflected, scaled or arrayed"
+            }
+        }
     }
     return [lmap points [gds_flatten $structures $cell $layer $datatype 0 0] {
         lmap value $points {expr {$value * $unit}}
@@ -149,7 +86,8 @@ proc gds_flatten {structures cell layer datatype dx dy} {
         }
     }
     foreach reference [dict get $structures $cell references] {
-        lassign $reference child x y
+        lassign $reference child - - - - - origin
+        lassign $origin x y
         if {![dict exists $structures $child]} {
             error "structure $cell places $child, which the file does not hold"
         }
