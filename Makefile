@@ -21,10 +21,10 @@ ring-check:
 
 # LU.b and wide-metal spacing on every built cell
 rule-check:
-	@status=0; for layout in build/gds/*.gds; do \
-	    $(PYTHON_EXE) checks/lub.py $$layout || status=1; \
-	    $(PYTHON_EXE) checks/wide_metal.py $$layout || status=1; \
-	done; exit $$status
+	@status=0; scratch=$$(mktemp -d); for layout in build/gds/*.gds; do \
+	    TMPDIR=$$scratch $(PYTHON_EXE) checks/lub.py $$layout || status=1; \
+	    TMPDIR=$$scratch $(PYTHON_EXE) checks/wide_metal.py $$layout || status=1; \
+	done; rm -rf $$scratch; exit $$status
 
 signoff: prims
 	signoff run signoff/vco.toml

@@ -11,8 +11,8 @@ proc leg::npn13g2_unit {nx} {
     set boxes [file join $folder $cell.boxes]
 
     set klayout_path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-    if {[catch {exec env KLAYOUT_PATH=$klayout_path klayout -zz \
-            -r [file join $root npn13g2.py] -rd out=$gds -rd cell=$cell -rd nx=$nx} message]} {
+    if {[catch {leg::klayout [list KLAYOUT_PATH=$klayout_path] -r [file join $root npn13g2.py] \
+            -rd out=$gds -rd cell=$cell -rd nx=$nx} message]} {
         error "leg: npn13G2 PCell failed: $message"
     }
 

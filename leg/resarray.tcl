@@ -314,7 +314,7 @@ proc leg::res_row {w l slots ports} {
 # Add the EXTBlock that Magic leaves out of rppd to a written GDS file
 proc leg::add_extblock {path} {
     variable root
-    if {[catch {exec klayout -zz -r [file join $root extblock.py] -rd gds=$path 2>@1} message]} {
+    if {[catch {leg::klayout {} -r [file join $root extblock.py] -rd gds=$path} message]} {
         error "leg: EXTBlock step failed on $path: [string map {\n { }} $message]"
     }
     return $path

@@ -172,6 +172,6 @@ proc bodies_outside_extblock {path cell margin} {
 # Run the EXTBlock step on a file; returns its exit status and output
 proc run_extblock {path} {
     set script [file join $::leg::root extblock.py]
-    set status [catch {exec klayout -zz -r $script -rd gds=$path 2>@1} output]
+    set status [catch {leg::klayout {} -r $script -rd gds=$path} output]
     return [list $status $output]
 }

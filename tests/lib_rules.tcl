@@ -18,7 +18,7 @@ proc rules_cases {} {
     set folder [rules_folder]
     if {![file exists [file join $folder truncated.gds]]} {
         set script [file join $::rules_repository tests cases rules_cases.py]
-        puts [exec [rules_python] $script $folder 2>@1]
+        puts [leg::isolated {} [rules_python] $script $folder]
     }
     return $folder
 }
@@ -31,7 +31,7 @@ proc case_file {name} {
 proc run_check {check args} {
     set script [file join $::rules_repository checks $check.py]
     set code 0
-    if {[catch {exec [rules_python] $script {*}$args 2>@1} output options]} {
+    if {[catch {leg::isolated {} [rules_python] $script {*}$args} output options]} {
         set status [dict get $options -errorcode]
         if {[lindex $status 0] ne "CHILDSTATUS"} {
             error "$check.py did not run: $output"
@@ -111,7 +111,7 @@ proc deck_markers {file cell tables} {
         lappend command --table=$table
     }
     # The deck exits 1 when it finds violations, so only its report counts
-    catch {exec {*}$command 2>@1} output
+    catch {leg::isolated {} {*}$command} output
     set reports [glob -nocomplain -directory $folder *.lyrdb]
     if {[llength $reports] != 1} {
         error "the kit's deck left [llength $reports] reports: $output"

@@ -70,7 +70,7 @@ With `-cascode LC`, a second row of W × LC devices is placed above the first, u
     leg::pair NAME -dev npn13G2 [-style abba|abab] [-nx 1..10]
     leg::pair NAME -dev hv_nmos|hv_pmos [-style abba|abab] -w W -l L [-dummies N]
 
-Four devices, two a side, in the order of the style (default abba). The npn13G2 cells come from the kit's SG13_dev PCell, drawn by leg/npn13g2.py in `klayout -zz -r` and read into Magic with `gds readonly true`, so the kit's layers are kept as the PCell drew them. The rings of neighbouring transistors are shared, and the bottom side of the rings is contacted as the substrate tie.
+Four devices, two a side, in the order of the style (default abba). The npn13G2 cells come from the kit's SG13_dev PCell, drawn by leg/npn13g2.py in `klayout -zz -r` and read into Magic with `gds readonly true`, so the kit's layers are kept as the PCell drew them. Every KLayout run that leg starts gets a temporary folder of its own (TMPDIR), made for the run and removed after it, because the kit's PCell library writes files of fixed names there and two builds running side by side would otherwise delete each other's files. The rings of neighbouring transistors are shared, and the bottom side of the rings is contacted as the substrate tie.
 
 | port (npn13G2) | meaning |
 |---|---|
