@@ -3,7 +3,7 @@
 namespace eval measure {
     # Part of each transient skipped as settling, and the least count of
     # full periods a frequency is taken from
-    variable settle 0.3
+    variable settle 0.5
     variable least_periods 5
 }
 

@@ -175,7 +175,7 @@ test measure-2.2 {crossings interpolate between samples} -body {
 } -result {1.5 2.5}
 
 test measure-2.3 {only 3 full periods after settling is a bench error} -body {
-    clock_measure period 35e-9
+    clock_measure period 25e-9
 } -returnCodes error -match glob -result {*only 3 full periods*}
 
 test measure-2.4 {unknown edge} -body {
@@ -210,12 +210,12 @@ test measure-4.1 {constant 1.2 mA} -body {
 } -result 1
 
 test measure-4.2 {1 mA plus 2 mA while high at 40 % duty: 1.8 mA} -body {
-    # Stop at 205 ns, so the settled part from 61.5 ns holds no whole
-    # number of periods and averages about 1.774 mA. The 12 periods from
-    # the rising edge at 71.025 ns to the one at 191.025 ns give 1.8 mA.
+    # Stop at 205 ns, so the settled part from 102.5 ns holds no whole
+    # number of periods. The 8 periods from the rising edge at 111.025 ns
+    # to the one at 191.025 ns give 1.8 mA.
     set clock [clock_measure duty 40 stop 205e-9 idd {1e-3 2e-3}]
     list [close_to [dict get $clock idd] 1.8e-3 1e-12] [dict get $clock periods]
-} -result {1 12}
+} -result {1 8}
 
 test measure-4.3 {stuck output: current over the settled part} -body {
     close_to [dict get [clock_measure until 0 hold high idd {0.5e-3 1e-3}] idd] 1.5e-3 1e-12
@@ -475,7 +475,7 @@ test measure-9.6 {eight points} -body {
 
 test measure-9.7 {too few periods at one point} -body {
     broken_run tune_short {
-        write_wrdata [file join $folder tune_0.dat] {*}[clock_data period 35e-9 vctrl 0.2]
+        write_wrdata [file join $folder tune_0.dat] {*}[clock_data period 25e-9 vctrl 0.2]
     } {only 3 full periods}
 } -result {1 {} 1}
 

@@ -1,82 +1,172 @@
 * vco: relaxation VCO, 3.3 V, 80 MHz to 120 MHz
 
-* Bias: Vbe reference, currents, level references and cascode gates
-.subckt bias vdda vss nb gnc gpc gcv vlev1 vlev2 gl2
-* diode stack fed from the reference
-XQ3 d3 d3 d2 vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQ2 d2 d2 d1 vss npn13G2 Nx=1 le=0.9u we=0.07u
-XQ1 d1 d1 vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XPD d3 p0 vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-* Vbe across R_x sets I0
-XQF cf d2 e0 vss npn13G2 Nx=1 le=0.9u we=0.07u
-XRX1 e0 rx1 vss rppd w=0.5u l=36u
-XRX2 rx1 vss vss rppd w=0.5u l=36u
-XMCX p0 d3 cf vss sg13_hv_nmos w=20u l=0.5u ng=1
-XP0 p0 p0 vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-* start-up: pulls p0 down until nb rises, then is off
-XSP su vss vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1
-XSN su nb vss vss sg13_hv_nmos w=4u l=1u ng=1
-XSI p0 su vss vss sg13_hv_nmos w=1u l=4u ng=1
-* nmos reference, tail gate and cascode gate
-XPN nb p0 vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XMN nb nb vss vss sg13_hv_nmos w=4u l=2u ng=1
-XPC gnc p0 vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XMC gnc gnc vss vss sg13_hv_nmos w=4u l=1u ng=1
-* pmos cascode gate
-XMG gpc nb vss vss sg13_hv_nmos w=4u l=2u ng=1
-XPG gpc gpc vdda vdda sg13_hv_pmos w=3u l=1u ng=1
-* enable of the V-to-I cascode, two nmos diodes
-XPE gcv p0 vdda vdda sg13_hv_pmos w=2u l=2u ng=1
-XME2 gcv gcv ge1 vss sg13_hv_nmos w=2u l=2u ng=1
-XME1 ge1 ge1 vss vss sg13_hv_nmos w=2u l=2u ng=1
-* level references: a replica diode on I0 into R sets each level, and a
-* follower of the same current density drives it, so body effect cancels
-XPR2 gl2 p0 vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XPR2B gl2 p0 vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XMR2 gl2 gl2 vr2 vss sg13_hv_nmos w=2u l=0.5u ng=1
-XRR2 vr2 vss vss rppd w=0.5u l=84u
-XMF2 vdda gl2 vlev2 vss sg13_hv_nmos w=6.5u l=0.5u ng=1
-XMB2 vlev2 nb vss vss sg13_hv_nmos w=4u l=2u ng=1
-XPR1 gl1 p0 vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XPR1B gl1 p0 vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XMR1 gl1 gl1 vr1 vss sg13_hv_nmos w=2u l=0.5u ng=1
-XRR1 vr1 vss vss rppd w=0.5u l=80u
-XMF1 vdda gl1 vlev1 vss sg13_hv_nmos w=6u l=0.5u ng=1
-XMB1 vlev1 nb vss vss sg13_hv_nmos w=4u l=2u ng=1
-* decoupling, so that switching currents do not move the thresholds
-XCL2 vlev2 vss cap_cmim w=18u l=18u
-XCL1 vlev1 vss cap_cmim w=18u l=18u
+* Bias: bandgap-type current, levels, cascode gates and start-up hold
+.subckt bias vdda vss ngh pg pgc gnc gpc gcv gsw vlevt vlev1 gd hold
+* PTAT loop: equal currents in Q1 and in eight units of Q8 over Rp
+XPP1 sp1 pgp vdda vdda sg13_hv_pmos w=4u l=2u ng=1
+XPPC1 pgp pgc sp1 vdda sg13_hv_pmos w=4u l=1u ng=1
+XNC8 pgp s2 c8 vss sg13_hv_nmos w=2u l=1u ng=1
+XQ80 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ81 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ82 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ83 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ84 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ85 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ86 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ87 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
+XRP e8 vss vss rppd w=0.5u l=21u
+XPP2 sp2 pgp vdda vdda sg13_hv_pmos w=4u l=2u ng=1
+XPPC2 bq pgc sp2 vdda sg13_hv_pmos w=4u l=1u ng=1
+XQ1 bq bq vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+
+* Vbe loop: Vbe of Q5 across Rc
+XPN1 sn1 pgn vdda vdda sg13_hv_pmos w=4u l=2u ng=1
+XPNC1 pgn pgc sn1 vdda sg13_hv_pmos w=4u l=1u ng=1
+XMN pgn y x vss sg13_hv_nmos w=4u l=1u ng=1
+XRC x vss vss rppd w=0.5u l=137u
+XQ5 c5 x vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+XNC5 y s2 c5 vss sg13_hv_nmos w=2u l=1u ng=1
+XPN2 sn2 pgn vdda vdda sg13_hv_pmos w=4u l=2u ng=1
+XPNC2 y pgc sn2 vdda sg13_hv_pmos w=4u l=1u ng=1
+
+* Sum of both currents: flat nmos gate ngh and flat pmos gate pg
+XSP0 ssp0 pgp vdda vdda sg13_hv_pmos w=4u l=2u ng=1
+XSP1 ssp0 pgp vdda vdda sg13_hv_pmos w=4u l=2u ng=1
+XSPC0 ngh pgc ssp0 vdda sg13_hv_pmos w=8u l=1u ng=1
+XSN0 ssn0 pgn vdda vdda sg13_hv_pmos w=4u l=2u ng=1
+XSN1 ssn0 pgn vdda vdda sg13_hv_pmos w=4u l=2u ng=1
+XSNC0 ngh pgc ssn0 vdda sg13_hv_pmos w=8u l=1u ng=1
+XNH ngh ngh vss vss sg13_hv_nmos w=4u l=2u ng=1
+XCNH ngh vss cap_cmim w=8u l=8u
+XNG pg ngh vss vss sg13_hv_nmos w=2u l=2u ng=1
+XPG spg pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XPGC pg pgc spg vdda sg13_hv_pmos w=4u l=0.5u ng=1
+
+* pmos cascode gate, fed apart from the loops so that they settle fast
+XMGC pgc pgc vdda vdda sg13_hv_pmos w=4u l=2u ng=1
+XNGC pgc vdda vss vss sg13_hv_nmos w=0.5u l=8u ng=1
+
+* Gate of the npn collector cascodes: two diodes and a resistor
+XMS ss pg vdda vdda sg13_hv_pmos w=1u l=1u ng=1
+XMSC s2 pgc ss vdda sg13_hv_pmos w=1u l=0.5u ng=1
+XRS2 s2 s2r vss rppd w=0.5u l=80u
+XQS2 s2r s2r s1 vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQS1 s1 s1 vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+
+* Start-up: kick both loops until ngh rises
+XUP up vss vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+XUN up ngh vss vss sg13_hv_nmos w=6u l=1u ng=1
+XUI1 pgp up vss vss sg13_hv_nmos w=1u l=1u ng=1
+XUI2 pgn up vss vss sg13_hv_nmos w=1u l=1u ng=1
+XUI3 pgc up vss vss sg13_hv_nmos w=1u l=1u ng=1
+XUI4 s2 up vdda vss sg13_hv_nmos w=0.5u l=4u ng=1
+
+* Hold: high with the supply until the bias current is up
+XHP hold vss vdda vdda sg13_hv_pmos w=0.5u l=8u ng=1
+XCH hold vdda cap_cmim w=6u l=6u
+XHN hold ngh vss vss sg13_hv_nmos w=2u l=1u ng=1
+
+* Cascode gates of the current mirrors and the converter enable
+XMG1 sg1 pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMGC1 gnc pgc sg1 vdda sg13_hv_pmos w=4u l=0.5u ng=1
+XNGN gnc gnc vss vss sg13_hv_nmos w=1u l=2u ng=1
+XNGP gpc ngh vss vss sg13_hv_nmos w=2u l=2u ng=1
+XPGP gpc gpc vdda vdda sg13_hv_pmos w=3u l=1u ng=1
+XMG2 sg2 pg vdda vdda sg13_hv_pmos w=2u l=1u ng=1
+XMGC2 gcv pgc sg2 vdda sg13_hv_pmos w=2u l=0.5u ng=1
+XNE2 gcv gcv ge1 vss sg13_hv_nmos w=2u l=2u ng=1
+XNE1 ge1 ge1 vss vss sg13_hv_nmos w=2u l=2u ng=1
+
+* Cascode gate of the switched stage, a replica diode on vlevt
+XMW1 sw1 pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMWC1 gsw pgc sw1 vdda sg13_hv_pmos w=4u l=0.5u ng=1
+XCW gsw vlevt cap_cmim w=12u l=12u
+XNW gsw gsw vlevt vss sg13_hv_nmos w=2.2u l=0.45u ng=1
+
+* Level references: a replica nmos diode over I R, so that each follower
+* gives I R at its source
+XMR1 sr1 pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMRC1 g1 pgc sr1 vdda sg13_hv_pmos w=4u l=0.5u ng=1
+XNR1 g1 g1 r1 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XRR1 r1 vss vss rppd w=0.5u l=182u
+XCG1 g1 vss cap_cmim w=8u l=8u
+XNF1 vdda g1 vlev1 vss sg13_hv_nmos w=40u l=0.5u ng=1
+XCL1 vlev1 vss cap_cmim w=36u l=36u
+XMRD srd pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMRCD gd pgc srd vdda sg13_hv_pmos w=4u l=0.5u ng=1
+XNRD gd gd rdd vss sg13_hv_nmos w=1u l=0.5u ng=1
+XRRD rdd vss vss rppd w=0.5u l=131u
+XCGD gd vss cap_cmim w=8u l=8u
+
+* Level of r_hys and the switched stage: the stage's surplus current in Ry
+XRY vlevt vss vss rppd w=1u l=33.9u
+XCLT vlevt vss cap_cmim w=36u l=36u
 .ends bias
 
-* Comparator: preamplifier and the switched stage that drives r_hys and q_sw
-.subckt cmp inp inn sa sb vlev1 vlev2 nb vss
-* preamplifier
-XP1 pa inp pe vss npn13G2 Nx=1 le=0.9u we=0.07u
-XP2 pb inn pe vss npn13G2 Nx=1 le=0.9u we=0.07u
-XTP pe nb vss vss sg13_hv_nmos w=20u l=2u ng=1
-XRPA vlev1 pa vss rppd w=1u l=15u
-XRPB vlev1 pb vss rppd w=1u l=15u
-* switched stage
-XS1 sa pa se vss npn13G2 Nx=1 le=0.9u we=0.07u
-XS2 sb pb se vss npn13G2 Nx=1 le=0.9u we=0.07u
-XTS se nb vss vss sg13_hv_nmos w=16u l=2u ng=1
-XRLA vlev2 sa vss rppd w=1u l=30u
-XRLB vlev2 sb vss rppd w=1u l=30u
-* load on sa matching r_hys on sb
-XRDA vlev2 sa vss rppd w=1u l=42u
-* cross-coupled pair: the stage latches by itself, so the balanced state
-* of the oscillator, where q_sw splits the tail, cannot hold
-XS3 sa sb sx vss npn13G2 Nx=1 le=0.9u we=0.07u
-XS4 sb sa sx vss npn13G2 Nx=1 le=0.9u we=0.07u
-XTX sx nb vss vss sg13_hv_nmos w=6u l=2u ng=1
+* Comparator: input stage, q_sw base drive, gain stage and switched stage
+.subckt cmp ctim tap sa sb ba bb vlevt vlev1 nght pg pgc gsw vdda vss
+* input stage
+XP1A p1a ctim pe1 vss npn13G2 Nx=1 le=0.9u we=0.07u
+XP1B p1b tap pe1 vss npn13G2 Nx=1 le=0.9u we=0.07u
+XTP1 pe1 nght vss vss sg13_hv_nmos w=28u l=2u ng=1
+XRL1A vlev1 p1a vss rppd w=1u l=7.9u
+XRL1B vlev1 p1b vss rppd w=1u l=7.9u
+
+* q_sw base drive, 0.35 V of swing
+XBA bb p1b be vss npn13G2 Nx=1 le=0.9u we=0.07u
+XBB ba p1a be vss npn13G2 Nx=1 le=0.9u we=0.07u
+XTB be nght vss vss sg13_hv_nmos w=20u l=2u ng=1
+XRLBA vlev1 ba vss rppd w=1u l=9.2u
+XRLBB vlev1 bb vss rppd w=1u l=9.2u
+
+* gain stage, in the loop through r_hys only
+XP2A p2a p1a pe2 vss npn13G2 Nx=1 le=0.9u we=0.07u
+XP2B p2b p1b pe2 vss npn13G2 Nx=1 le=0.9u we=0.07u
+XTP2 pe2 nght vss vss sg13_hv_nmos w=8u l=2u ng=1
+XRL2A vlev1 p2a vss rppd w=1u l=26.1u
+XRL2B vlev1 p2b vss rppd w=1u l=26.1u
+
+* switched stage: the tail is wholly steered into sa or sb, folded above
+* vlevt by pmos sources and held off the npn collectors by nmos cascodes
+XSA sca p2a se vss npn13G2 Nx=1 le=0.9u we=0.07u
+XSB scb p2b se vss npn13G2 Nx=1 le=0.9u we=0.07u
+XTS se nght vss vss sg13_hv_nmos w=9u l=2u ng=1
+XCA sa gsw sca vss sg13_hv_nmos w=10u l=0.45u ng=1
+XCB sb gsw scb vss sg13_hv_nmos w=10u l=0.45u ng=1
+XFA0 fa pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XFA1 fa pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XFA2 fa pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XFA3 fa pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XFA4 fa pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XFA5 fa pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XFCA sa pgc fa vdda sg13_hv_pmos w=24u l=0.5u ng=1
+XFB0 fb pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XFB1 fb pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XFB2 fb pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XFB3 fb pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XFB4 fb pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XFB5 fb pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XFCB sb pgc fb vdda sg13_hv_pmos w=24u l=0.5u ng=1
+
+* load on sb matching r_hys on sa
+XRD0 sb dm0 vss rppd w=1u l=4u
+XRD1 dm0 dm1 vss rppd w=1u l=4u
+XRD2 dm1 dm2 vss rppd w=1u l=4u
+XRD3 dm2 dm3 vss rppd w=1u l=4u
+XRD4 dm3 dm4 vss rppd w=1u l=4u
+XRD5 dm4 dm5 vss rppd w=1u l=4u
+XRD6 dm5 dm6 vss rppd w=1u l=4u
+XRD7 dm6 dm7 vss rppd w=1u l=4u
+XRD8 dm7 dm8 vss rppd w=1u l=4u
+XRD9 dm8 vlevt vss rppd w=1u l=4u
 .ends cmp
 
 * Output buffer on vddd
-.subckt buf inp inn out vddd nb vss
+.subckt buf inp inn out vddd ngh vss
 * differential stage with mirror load
 XN1 x1 inp bt vss sg13_hv_nmos w=8u l=0.5u ng=1
 XN2 x2 inn bt vss sg13_hv_nmos w=8u l=0.5u ng=1
-XNT bt nb vss vss sg13_hv_nmos w=16u l=2u ng=1
+XNT bt ngh vss vss sg13_hv_nmos w=8u l=2u ng=1
 XP1 x1 x1 vddd vddd sg13_hv_pmos w=4u l=0.5u ng=1
 XP2 x2 x1 vddd vddd sg13_hv_pmos w=4u l=0.5u ng=1
 * inverters; the first is skewed to centre the slow rise of x2
@@ -98,7 +188,11 @@ XC5 out gc out_mid w sg13_hv_pmos w=4u l=1u ng=1
 .ends m_outc
 
 .subckt vco vctrl out vdda vddd vss
-xbias vdda vss nb gnc gpc gcv vlev1 vlev2 gl2 bias
+xbias vdda vss ngh pg pgc gnc gpc gcv gsw vlevt vlev1 gd hold bias
+
+* Filtered copy of ngh for the tails that switch
+XRFT ngh nght vss rppd w=1u l=19.8u
+XCFT nght vss cap_cmim w=24u l=24u
 
 * V-to-I: follower into R_vi, enabled by the cascode gate from bias
 xm_vi in_top vctrl gcv vi vss m_vi
@@ -113,22 +207,23 @@ xm_cp cp in_top gpc vdda vdda m_cp
 xm_dis cp tail cp gnc vss vss m_dis
 
 * Switch pair: A discharges the capacitor, B takes the tail from the dump node
-xq_sw ctim sa dump sb tail vss q_sw
+xq_sw ctim ba dump bb tail vss q_sw
 
-* Dump node follower
-XMD vdda gl2 dump vss sg13_hv_nmos w=8u l=0.5u ng=1
-XMDB dump nb vss vss sg13_hv_nmos w=4u l=2u ng=1
+* Dump node follower, its gate a replica of the level
+XND vdda gd dump vss sg13_hv_nmos w=100u l=0.5u ng=1
+XNDB dump nght vss vss sg13_hv_nmos w=10u l=2u ng=1
 
 * Timing capacitor
 xc_tim ctim vss c_tim
 
-* Schmitt trigger: the single unit from the tap to vlev2, nine units from sb
-xcmp ctim tap sa sb vlev1 vlev2 nb vss cmp
-xr_hys tap vlev2 sb tap vss r_hys
-* compensated divider: the tap takes its final value at once
-XCH2 sb tap cap_cmim w=4u l=4u
-XCH1 tap vlev2 cap_cmim w=11.5u l=11.5u
+* Start-up clamp: capacitor and dump node on vlevt until the bias is up
+XKC ctim hold vlevt vss sg13_hv_nmos w=2u l=0.5u ng=1
+XKD dump hold vlevt vss sg13_hv_nmos w=2u l=0.5u ng=1
+
+* Schmitt trigger: the single unit from vlevt to the tap, nine from sa
+xcmp ctim tap sa sb ba bb vlevt vlev1 nght pg pgc gsw vdda vss cmp
+xr_hys vlevt tap sa tap vss r_hys
 
 * Output
-xbuf sb sa out vddd nb vss buf
+xbuf ba bb out vddd nght vss buf
 .ends vco
