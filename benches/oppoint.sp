@@ -13,16 +13,27 @@ set wr_vecnames
 
 * Devices that must stay saturated
 set nmos = ( xm_vi.xm2 xm_vi.xc2 )
+set nmos = ( $nmos xm_dis.xm6 xm_dis.xc6 )
 set nmos = ( $nmos xm_dis.xm2 xm_dis.xm3 xm_dis.xm4 xm_dis.xm5 xm_dis.xm7 xm_dis.xm8 xm_dis.xm9 xm_dis.xm10 )
 set nmos = ( $nmos xm_dis.xc2 xm_dis.xc3 xm_dis.xc4 xm_dis.xc5 xm_dis.xc7 xm_dis.xc8 xm_dis.xc9 xm_dis.xc10 )
-set nmos = ( $nmos xm_dis.xm6 xm_dis.xc6 )
-set nmos = ( $nmos xcmp.xtp xcmp.xts xcmp.xtx xmd xmdb xbuf.xnt )
-set nmos = ( $nmos xbias.xmcx xbias.xmg xbias.xmb1 xbias.xmb2 xbias.xmf1 xbias.xmf2 )
+set nmos = ( $nmos xcmp.xtp1 xcmp.xtb xcmp.xtp2 xcmp.xts xcmp.xca xcmp.xcb )
+set nmos = ( $nmos xnd xndb xbuf.xnt )
+set nmos = ( $nmos xbias.xnc8 xbias.xmn xbias.xnc5 xbias.xng xbias.xngk xbias.xngp xbias.xnf1 )
 set pmos = ( xm_out.xm4 xm_outc.xc1 xm_out.xm2 xm_out.xm3 xm_out.xm5 xm_out.xm6 )
 set pmos = ( $pmos xm_outc.xc2 xm_outc.xc3 xm_outc.xc4 xm_outc.xc5 xm_cp.xm2 xm_cp.xc2 )
-set pmos = ( $pmos xbias.xpd xbias.xpn xbias.xpc xbias.xpe xbias.xpr1 xbias.xpr1b xbias.xpr2 xbias.xpr2b )
+set pmos = ( $pmos xcmp.xfa0 xcmp.xfa1 xcmp.xfa2 xcmp.xfa3 xcmp.xfa4 xcmp.xfa5 )
+set pmos = ( $pmos xcmp.xfb0 xcmp.xfb1 xcmp.xfb2 xcmp.xfb3 xcmp.xfb4 xcmp.xfb5 )
+set pmos = ( $pmos xcmp.xfca xcmp.xfcb )
+set pmos = ( $pmos xbias.xpp1 xbias.xpp2 xbias.xppc1 xbias.xppc2 )
+set pmos = ( $pmos xbias.xpn1 xbias.xpn2 xbias.xpnc1 xbias.xpnc2 )
+set pmos = ( $pmos xbias.xsp0 xbias.xsp1 xbias.xsn0 xbias.xsn1 xbias.xspc0 xbias.xsnc0 )
+set pmos = ( $pmos xbias.xpg xbias.xpgc xbias.xms xbias.xmsc )
+set pmos = ( $pmos xbias.xmg1 xbias.xmgc1 xbias.xmg2 xbias.xmgc2 xbias.xmw1 xbias.xmwc1 )
+set pmos = ( $pmos xbias.xmr1 xbias.xmrd xbias.xmrt xbias.xpft )
 
-* Save the operating-point outputs of those devices
+* Save every node, because vce.inc reads inner nodes of cmp and bias, and
+* the operating-point outputs of those devices
+save all
 foreach device $nmos
   save @n.xdut.{$device}.nsg13_hv_nmos[vds] @n.xdut.{$device}.nsg13_hv_nmos[vdss]
 end
@@ -31,23 +42,19 @@ foreach device $pmos
 end
 save @n.xdut.xm_vi.xm2.nsg13_hv_nmos[ids]
 
-* Save the nodes and supply currents
-save out vctrl vdda vddd i(vdda) i(vddd)
-save xdut.ctim xdut.tap xdut.tail xdut.dump xdut.vlev1 xdut.vlev2 xdut.in_top
-save xdut.vi xdut.cp xdut.nb xdut.gnc xdut.gpc xdut.gcv xdut.sa xdut.sb
-save xdut.xcmp.pa xdut.xcmp.pb xdut.xcmp.pe xdut.xcmp.se xdut.xcmp.sx
-save xdut.xbias.d1 xdut.xbias.d2 xdut.xbias.d3 xdut.xbias.cf xdut.xbias.e0
+* Run from power-up
+tran 50p 400n
+.include $ROOT/benches/vce.inc
 
-tran 20p 200n 0 20p
-
-* Rename the saved vectors into wrdata columns
+* Name the wrdata columns
 let idda = -i(vdda)
 let iddd = -i(vddd)
 let idd = idda + iddd
 let ic = abs(@n.xdut.xm_vi.xm2.nsg13_hv_nmos[ids])
 set columns = ( out vctrl vdda vddd idda iddd idd ic )
-set columns = ( $columns xdut.ctim xdut.tap xdut.tail xdut.dump xdut.vlev1 xdut.vlev2 xdut.in_top )
-set columns = ( $columns xdut.vi xdut.cp xdut.nb xdut.gnc xdut.gpc xdut.gcv xdut.xbias.e0 xdut.xbias.d3 )
+set columns = ( $columns xdut.ctim xdut.tap xdut.sa xdut.ba xdut.tail xdut.dump )
+set columns = ( $columns xdut.vlevt xdut.vlev1 xdut.gd xdut.in_top xdut.vi xdut.cp )
+set columns = ( $columns xdut.ngh xdut.pg xdut.pgc xdut.gnc xdut.gpc xdut.gcv xdut.gsw )
 foreach device $nmos
   let vds.{$device} = @n.xdut.{$device}.nsg13_hv_nmos[vds]
   let vdss.{$device} = @n.xdut.{$device}.nsg13_hv_nmos[vdss]
@@ -59,22 +66,7 @@ foreach device $pmos
   set columns = ( $columns vds.{$device} vdss.{$device} )
 end
 
-* V_CE of every npn13G2
-let vce_qa = v(xdut.ctim) - v(xdut.tail)
-let vce_qb = v(xdut.dump) - v(xdut.tail)
-let vce_p1 = v(xdut.xcmp.pa) - v(xdut.xcmp.pe)
-let vce_p2 = v(xdut.xcmp.pb) - v(xdut.xcmp.pe)
-let vce_s1 = v(xdut.sa) - v(xdut.xcmp.se)
-let vce_s2 = v(xdut.sb) - v(xdut.xcmp.se)
-let vce_s3 = v(xdut.sa) - v(xdut.xcmp.sx)
-let vce_s4 = v(xdut.sb) - v(xdut.xcmp.sx)
-let vce_b1 = v(xdut.xbias.d1)
-let vce_b2 = v(xdut.xbias.d2) - v(xdut.xbias.d1)
-let vce_b3 = v(xdut.xbias.d3) - v(xdut.xbias.d2)
-let vce_bf = v(xdut.xbias.cf) - v(xdut.xbias.e0)
-set columns = ( $columns vce_qa vce_qb vce_p1 vce_p2 vce_s1 vce_s2 vce_s3 vce_s4 )
-set columns = ( $columns vce_b1 vce_b2 vce_b3 vce_bf )
-
-wrdata oppoint.dat $columns
+* Write every column and the V_CE probes
+wrdata oppoint.dat $columns $vce_list
 .endc
 .end

@@ -3,9 +3,10 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval oppoint {
-    # Span the figures are taken over, after the bias has settled
-    variable start 100e-9
-    variable stop 200e-9
+    # Span the figures are taken over. The bias needs up to 200 ns after
+    # power-up to settle at the slow corner.
+    variable start 200e-9
+    variable stop 400e-9
 
     # Limits of the headroom rule. Static V_CE is read as the 5th and 95th
     # percentile over the span, so switching edges do not count as static.
@@ -25,20 +26,26 @@ namespace eval oppoint {
         {{ctim max} xdut.ctim max}
         {{tap min} xdut.tap min}
         {{tap max} xdut.tap max}
+        {{sa min} xdut.sa min}
+        {{sa max} xdut.sa max}
+        {{ba min} xdut.ba min}
+        {{ba max} xdut.ba max}
         {tail xdut.tail mean}
         {{dump min} xdut.dump min}
         {{dump max} xdut.dump max}
+        {vlevt xdut.vlevt mean}
         {vlev1 xdut.vlev1 mean}
-        {vlev2 xdut.vlev2 mean}
+        {gd xdut.gd mean}
         {in_top xdut.in_top mean}
         {vi xdut.vi mean}
         {cp xdut.cp mean}
-        {nb xdut.nb mean}
+        {ngh xdut.ngh mean}
+        {pg xdut.pg mean}
+        {pgc xdut.pgc mean}
         {gnc xdut.gnc mean}
         {gpc xdut.gpc mean}
         {gcv xdut.gcv mean}
-        {xbias.e0 xdut.xbias.e0 mean}
-        {xbias.d3 xdut.xbias.d3 mean}
+        {gsw xdut.gsw mean}
     }
 
     # Devices that must be saturated: part, devices as printed, instance paths
@@ -61,40 +68,64 @@ namespace eval oppoint {
         {{m_dis output cascode} {xm_dis XC2 to XC5, XC7 to XC10}
             {xm_dis.xc2 xm_dis.xc3 xm_dis.xc4 xm_dis.xc5
              xm_dis.xc7 xm_dis.xc8 xm_dis.xc9 xm_dis.xc10}}
-        {{cmp preamplifier tail} {xcmp XTP} {xcmp.xtp}}
+        {{cmp input-stage tail} {xcmp XTP1} {xcmp.xtp1}}
+        {{cmp base-drive tail} {xcmp XTB} {xcmp.xtb}}
+        {{cmp gain-stage tail} {xcmp XTP2} {xcmp.xtp2}}
         {{cmp switched-stage tail} {xcmp XTS} {xcmp.xts}}
-        {{cmp latch tail} {xcmp XTX} {xcmp.xtx}}
-        {{dump follower} XMD {xmd}}
-        {{dump follower source} XMDB {xmdb}}
+        {{cmp npn cascodes} {xcmp XCA, XCB} {xcmp.xca xcmp.xcb}}
+        {{cmp fold sources} {xcmp XFA0 to XFA5, XFB0 to XFB5}
+            {xcmp.xfa0 xcmp.xfa1 xcmp.xfa2 xcmp.xfa3 xcmp.xfa4 xcmp.xfa5
+             xcmp.xfb0 xcmp.xfb1 xcmp.xfb2 xcmp.xfb3 xcmp.xfb4 xcmp.xfb5}}
+        {{cmp fold cascodes} {xcmp XFCA, XFCB} {xcmp.xfca xcmp.xfcb}}
+        {{dump follower} XND {xnd}}
+        {{dump follower source} XNDB {xndb}}
         {{buf tail} {xbuf XNT} {xbuf.xnt}}
-        {{bias diode-stack feed} {xbias XPD} {xbias.xpd}}
-        {{bias XQF cascode} {xbias XMCX} {xbias.xmcx}}
-        {{bias nb source} {xbias XPN} {xbias.xpn}}
-        {{bias gnc source} {xbias XPC} {xbias.xpc}}
-        {{bias gpc sink} {xbias XMG} {xbias.xmg}}
-        {{bias gcv source} {xbias XPE} {xbias.xpe}}
-        {{bias level 1 replica feed} {xbias XPR1, XPR1B} {xbias.xpr1 xbias.xpr1b}}
-        {{bias level 1 follower} {xbias XMF1} {xbias.xmf1}}
-        {{bias level 1 follower source} {xbias XMB1} {xbias.xmb1}}
-        {{bias level 2 replica feed} {xbias XPR2, XPR2B} {xbias.xpr2 xbias.xpr2b}}
-        {{bias level 2 follower} {xbias XMF2} {xbias.xmf2}}
-        {{bias level 2 follower source} {xbias XMB2} {xbias.xmb2}}
+        {{bias PTAT loop mirror} {xbias XPP1, XPP2} {xbias.xpp1 xbias.xpp2}}
+        {{bias PTAT loop cascodes} {xbias XPPC1, XPPC2} {xbias.xppc1 xbias.xppc2}}
+        {{bias Q8 collector cascode} {xbias XNC8} {xbias.xnc8}}
+        {{bias Vbe loop mirror} {xbias XPN1, XPN2} {xbias.xpn1 xbias.xpn2}}
+        {{bias Vbe loop cascodes} {xbias XPNC1, XPNC2} {xbias.xpnc1 xbias.xpnc2}}
+        {{bias Vbe loop follower} {xbias XMN} {xbias.xmn}}
+        {{bias Q5 collector cascode} {xbias XNC5} {xbias.xnc5}}
+        {{bias sum sources} {xbias XSP0, XSP1, XSN0, XSN1}
+            {xbias.xsp0 xbias.xsp1 xbias.xsn0 xbias.xsn1}}
+        {{bias sum cascodes} {xbias XSPC0, XSNC0} {xbias.xspc0 xbias.xsnc0}}
+        {{bias ngh mirror outputs} {xbias XNG, XNGP} {xbias.xng xbias.xngp}}
+        {{bias pg feed cascode} {xbias XNGK} {xbias.xngk}}
+        {{bias pg input} {xbias XPG} {xbias.xpg}}
+        {{bias pg input cascode} {xbias XPGC} {xbias.xpgc}}
+        {{bias npn cascode gate feed} {xbias XMS} {xbias.xms}}
+        {{bias npn cascode gate feed cascode} {xbias XMSC} {xbias.xmsc}}
+        {{bias gnc feed} {xbias XMG1} {xbias.xmg1}}
+        {{bias gnc feed cascode} {xbias XMGC1} {xbias.xmgc1}}
+        {{bias gcv feed} {xbias XMG2} {xbias.xmg2}}
+        {{bias gcv feed cascode} {xbias XMGC2} {xbias.xmgc2}}
+        {{bias gsw feed} {xbias XMW1} {xbias.xmw1}}
+        {{bias gsw feed cascode} {xbias XMWC1} {xbias.xmwc1}}
+        {{bias level 1 replica feed} {xbias XMR1} {xbias.xmr1}}
+        {{bias level 1 follower} {xbias XNF1} {xbias.xnf1}}
+        {{bias dump gate replica feed} {xbias XMRD} {xbias.xmrd}}
+        {{bias level t replica feed} {xbias XMRT} {xbias.xmrt}}
+        {{bias level t follower} {xbias XPFT} {xbias.xpft}}
     }
 
-    # Bipolar rows: label, column
+    # Bipolar rows: label, column of benches/vce.inc
     variable transistors {
         {{q_sw side A (XQ1, XQ4)} vce_qa}
         {{q_sw side B (XQ2, XQ3)} vce_qb}
-        {{cmp XP1} vce_p1}
-        {{cmp XP2} vce_p2}
-        {{cmp XS1} vce_s1}
-        {{cmp XS2} vce_s2}
-        {{cmp XS3} vce_s3}
-        {{cmp XS4} vce_s4}
-        {{bias XQ1} vce_b1}
-        {{bias XQ2} vce_b2}
-        {{bias XQ3} vce_b3}
-        {{bias XQF} vce_bf}
+        {{cmp XP1A} vce_p1a}
+        {{cmp XP1B} vce_p1b}
+        {{cmp XBA} vce_ba}
+        {{cmp XBB} vce_bb}
+        {{cmp XP2A} vce_p2a}
+        {{cmp XP2B} vce_p2b}
+        {{cmp XSA} vce_sa}
+        {{cmp XSB} vce_sb}
+        {{bias XQ80 to XQ87} vce_q8}
+        {{bias XQ1} vce_q1}
+        {{bias XQ5} vce_q5}
+        {{bias XQS2} vce_qs2}
+        {{bias XQS1} vce_qs1}
     }
 }
 
@@ -251,7 +282,7 @@ proc oppoint::vce_breaks {figures} {
 }
 
 # Count and mean period of out over the span from its rising edges at half
-# of vddd, and the first of those edges; {} with fewer than two edges
+# of vddd, and the first of those edges
 proc oppoint::periods {data} {
     variable start
     variable stop
@@ -261,20 +292,18 @@ proc oppoint::periods {data} {
         if {$time < $start || $time > $stop} continue
         set time
     }]
-    if {[llength $rising] < 2} {
-        return {}
+    set count [expr {max([llength $rising] - 1, 0)}]
+    if {$count < $measure::least_periods} {
+        error [format "%s: out has %d full periods from %.4g ns to %.4g ns,\
+            %d are needed" [dict get $data path] $count [expr {$start * 1e9}] \
+            [expr {$stop * 1e9}] $measure::least_periods]
     }
-    return [list [expr {[llength $rising] - 1}] \
-        [expr {([lindex $rising end] - [lindex $rising 0]) / ([llength $rising] - 1)}] \
+    return [list $count [expr {([lindex $rising end] - [lindex $rising 0]) / $count}] \
         [lindex $rising 0]]
 }
 
 proc oppoint::frequency {figures} {
-    set periods [dict get $figures periods]
-    if {$periods eq ""} {
-        return "no full period"
-    }
-    lassign $periods count period first
+    lassign [dict get $figures periods] count period first
     return [format "%.2f MHz (%d periods from %.1f ns)" [expr {1e-6 / $period}] $count \
         [expr {$first * 1e9}]]
 }
@@ -339,6 +368,8 @@ proc oppoint::mark {text flagged} {
 
 # Tables of the six runs, given as a dict of case name -> figures
 proc oppoint::tables {cases} {
+    variable start
+    variable stop
     variable corners
     variable ends
     variable nodes
@@ -362,10 +393,13 @@ proc oppoint::tables {cases} {
     set flagged [dict create]
     set count 0
     set text {}
+    set between [format "%.0f ns to %.0f ns" [expr {$start * 1e9}] [expr {$stop * 1e9}]]
 
-    lappend text "Each case is a transient of 200 ns of benches/oppoint.sp on the\
-        schematic, with both supplies ramped from 0 V in 1 ns and a step ceiling\
-        of 20 ps. The column heads give the corner and the control voltage." ""
+    lappend text "Each case is a transient of 400 ns of benches/oppoint.sp on the\
+        schematic from power-up, with both supplies ramped from 0 V in 1 ns and a\
+        step ceiling of 50 ps. Every figure but the V_CE peak is taken over\
+        $between, after the bias has settled. The column heads give the corner\
+        and the control voltage." ""
 
     # Node voltages and currents
     set rows {}
@@ -388,7 +422,7 @@ proc oppoint::tables {cases} {
     }
     lappend rows [list {f} {*}[lmap name $order {frequency [dict get $cases $name]}]]
     lappend text "### Node voltages and currents" "" \
-        "Means over 100 ns to 200 ns; min and max are the extremes over the same span.\
+        "Means over $between; min and max are the extremes over the same span.\
         Ic is the drain current of the follower in m_vi, and R_vi is V(vi) over Ic.\
         f is taken from the rising edges of out over the same span." "" \
         [table [list node {*}$heads] $rows] ""
@@ -419,9 +453,9 @@ proc oppoint::tables {cases} {
     lappend text "### Saturation margins" "" \
         [format "Vds minus Vdsat in mV (rounded down), magnitudes for pmos, from the PSP operating-point\
         outputs (vds, vdss) saved in the transient. Each figure is the %.0fth percentile\
-        of the margin over 100 ns to 200 ns, for the device of the row with the least\
+        of the margin over %s, for the device of the row with the least\
         margin. Figures under %.0f mV are in bold." [expr {$low_fraction * 100}] \
-        [expr {$least_margin * 1e3}]] "" \
+        $between [expr {$least_margin * 1e3}]] "" \
         [table [list part devices {*}$heads] $rows] "" \
         "Mean Vds and Vdsat in V of the same devices:" "" \
         [table [list part {*}$heads] $details] ""
@@ -429,10 +463,10 @@ proc oppoint::tables {cases} {
     # V_CE
     lappend text "### V_CE of the npn13G2 devices" "" \
         [format "Low and high are the %.0fth and %.0fth percentiles of V_CE over\
-        100 ns to 200 ns, the two static levels. The peak is the greatest value over\
+        %s, the two static levels. The peak is the greatest value over\
         the whole transient, power-up included. Static values outside %.1f V to %.1f V\
         and peaks over %.1f V are in bold." [expr {$low_fraction * 100}] \
-        [expr {$high_fraction * 100}] $vce_low $vce_high $vce_peak] ""
+        [expr {$high_fraction * 100}] $between $vce_low $vce_high $vce_peak] ""
     foreach corner $corners {
         set rows {}
         set header [list device]

@@ -17,7 +17,7 @@ let vce_sb = v(xdut.xcmp.scb) - v(xdut.xcmp.se)
 let vce_q8 = v(xdut.xbias.c8) - v(xdut.xbias.e8)
 let vce_q1 = v(xdut.xbias.bq)
 let vce_q5 = v(xdut.xbias.c5)
-let vce_qs2 = v(xdut.xbias.s2r) - v(xdut.xbias.s1)
+let vce_qs2 = v(xdut.xbias.s2) - v(xdut.xbias.s1)
 let vce_qs1 = v(xdut.xbias.s1)
 
 set vce_list = ( vce_qa vce_qb vce_p1a vce_p1b vce_ba vce_bb vce_p2a vce_p2b vce_sa vce_sb vce_q8 vce_q1 vce_q5 vce_qs2 vce_qs1 )

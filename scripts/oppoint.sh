@@ -10,6 +10,7 @@ models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 spiceinit=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 out=build/oppoint
 deck=benches/oppoint.sp
+probes=benches/vce.inc
 schematic=blocks/vco/vco.spice
 
 fail() {
@@ -20,11 +21,14 @@ fail() {
 # Check the tools and inputs
 command -v ngspice >/dev/null || fail "ngspice is not on PATH"
 command -v tclsh >/dev/null || fail "tclsh is not on PATH"
-for file in "$deck" "$schematic" "$spiceinit" "$models/cornerMOShv.lib"; do
+for file in "$deck" "$probes" "$schematic" "$spiceinit" "$models/cornerMOShv.lib"; do
     [ -f "$file" ] || fail "$file is missing"
 done
 grep -q '^\.param vdd=[0-9.]* vcin=[0-9.]*$' "$deck" ||
     fail "$deck has no line '.param vdd=... vcin=...'"
+case $root in
+    *[\|\&\\]*) fail "the repository path $root holds |, & or \\, which the deck substitution cannot take" ;;
+esac
 
 # Collect the schematic and the primitive cells it instantiates. Subcircuits
 # defined in vco.spice and the kit's devices are left out.
@@ -74,10 +78,18 @@ while read -r name process vdd temp res cap hbt; do
         mkdir -p "$folder"
         cp "$out/cells.spice" "$folder/"
         cp "$spiceinit" "$folder/"
+
+        # Write the deck under the corner header. ngspice runs without
+        # signoff here, so $ROOT in the deck's .include lines is replaced by
+        # the repository path.
         {
             header "$name" "$process" "$vdd" "$temp" "$res" "$cap" "$hbt" "$vcin"
-            sed -e '1d' -e "s/^\.param vdd=[0-9.]* vcin=[0-9.]*\$/.param vdd=$vdd vcin=$vcin/" "$deck"
+            sed -e '1d' -e "s/^\.param vdd=[0-9.]* vcin=[0-9.]*\$/.param vdd=$vdd vcin=$vcin/" \
+                -e "s|\\\$ROOT|$root|g" "$deck"
         } >"$folder/run.sp"
+        if grep -q '\$ROOT' "$folder/run.sp"; then
+            fail "$folder/run.sp still holds \$ROOT"
+        fi
         echo "oppoint: running $name at vctrl $vcin V in $folder"
         started=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
         if ! (cd "$folder" && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp >run.log 2>&1); then

@@ -30,8 +30,9 @@ proc oppoint_columns {} {
 }
 
 # Value of a column at a time. A column is a constant, the word clock
-# (100 MHz square wave of vddd, high from each multiple of 10 ns on), or a flat list of from-time and value
-# pairs, each value holding until the next from-time.
+# (100 MHz square wave of vddd, high from each multiple of 10 ns on), or a
+# flat list of from-time and value pairs, each value holding until the next
+# from-time.
 proc column_value {column time} {
     if {$column eq "clock"} {
         return [expr {int(round($time / 1e-9)) % 10 < 5 ? 3.3 : 0.0}]
@@ -50,7 +51,7 @@ proc column_value {column time} {
 
 # Write one run as wrdata does. Changes is a dict of column -> column
 # ({} drops the column); samples fall every step from 0 to stop.
-proc oppoint_write {path {changes {}} {stop 200e-9} {step 1e-9}} {
+proc oppoint_write {path {changes {}} {stop 400e-9} {step 1e-9}} {
     set columns [dict merge [oppoint_columns] $changes]
     dict for {name column} $changes {
         if {$column eq ""} {
@@ -77,7 +78,6 @@ proc oppoint_data {name {changes {}} args} {
     set path [file join $::env(LEG_BUILD) oppoint data $name.dat]
     return [measure::read_wrdata [oppoint_write $path $changes {*}$args]]
 }
-
 proc figures {result keys} {
     return [lmap key $keys {format %.4f [dict get $result $key]}]
 }
@@ -94,26 +94,26 @@ test oppoint-1.2 {margin 99.5 mV is past the limit} -body {
 } -result {0.0995 1}
 
 test oppoint-1.3 {pmos values given negative count as magnitudes} -body {
-    set result [oppoint::margin [oppoint_data pmos {vds.xm_out.xm4 -0.6 vdss.xm_out.xm4 -0.45}] \
-        xm_out.xm4]
+    set result [oppoint::margin [oppoint_data pmos {vds.xcmp.xfa0 -0.6 vdss.xcmp.xfa0 -0.45}] \
+        xcmp.xfa0]
     figures $result {vds vdsat mean least}
 } -result {0.6000 0.4500 0.1500 0.1500}
 
-test oppoint-1.4 {a plateau of 10 ns at 99.5 mV sets the least margin} -body {
+test oppoint-1.4 {a plateau of 11 ns at 99.5 mV, 5.5 % of the span, sets the least margin} -body {
     set result [oppoint::margin \
-        [oppoint_data plateau {vdss.xm_dis.xc6 {0 0.2 150e-9 0.5005 160e-9 0.2}}] xm_dis.xc6]
+        [oppoint_data plateau {vdss.xm_dis.xc6 {0 0.2 300e-9 0.5005 311e-9 0.2}}] xm_dis.xc6]
     list {*}[figures $result {least}] [oppoint::margin_low [dict get $result least]]
 } -result {0.0995 1}
 
-test oppoint-1.5 {a spike of 3 ns is not a static level} -body {
+test oppoint-1.5 {a plateau of 9 ns, 4.5 % of the span, is not a static level} -body {
     set result [oppoint::margin \
-        [oppoint_data spike {vdss.xm_dis.xc6 {0 0.2 150e-9 0.6 153e-9 0.2}}] xm_dis.xc6]
+        [oppoint_data spike {vdss.xm_dis.xc6 {0 0.2 300e-9 0.5005 309e-9 0.2}}] xm_dis.xc6]
     figures $result {least}
 } -result {0.4000}
 
-test oppoint-1.6 {a low margin before 100 ns does not count} -body {
+test oppoint-1.6 {a low margin before 200 ns does not count} -body {
     set result [oppoint::margin \
-        [oppoint_data settling {vdss.xm_dis.xc6 {0 0.6 99e-9 0.2}}] xm_dis.xc6]
+        [oppoint_data settling {vdss.xm_dis.xc6 {0 0.6 199e-9 0.2}}] xm_dis.xc6]
     figures $result {least}
 } -result {0.4000}
 
@@ -125,15 +125,15 @@ test oppoint-1.7 {margins in whole mV rounded down} -body {
 # Least margin of a group
 test oppoint-2.1 {group: second device lower} -body {
     set result [oppoint::group_margin \
-        [oppoint_data order1 {vdss.xm_out.xm2 0.3 vdss.xm_out.xm3 0.4}] {xm_out.xm2 xm_out.xm3}]
+        [oppoint_data order1 {vdss.xbias.xpp1 0.3 vdss.xbias.xpp2 0.4}] {xbias.xpp1 xbias.xpp2}]
     list [dict get $result device] {*}[figures $result {least}]
-} -result {xm_out.xm3 0.2000}
+} -result {xbias.xpp2 0.2000}
 
 test oppoint-2.2 {group: first device lower} -body {
     set result [oppoint::group_margin \
-        [oppoint_data order2 {vdss.xm_out.xm2 0.4 vdss.xm_out.xm3 0.3}] {xm_out.xm2 xm_out.xm3}]
+        [oppoint_data order2 {vdss.xbias.xpp1 0.4 vdss.xbias.xpp2 0.3}] {xbias.xpp1 xbias.xpp2}]
     list [dict get $result device] {*}[figures $result {least}]
-} -result {xm_out.xm2 0.2000}
+} -result {xbias.xpp1 0.2000}
 
 test oppoint-2.3 {group: lowest in the middle of three} -body {
     set result [oppoint::group_margin \
@@ -148,58 +148,97 @@ test oppoint-2.4 {group without a device} -body {
 
 # V_CE
 proc vce_case {column} {
-    set result [oppoint::vce [oppoint_data vce [list vce_qa $column]] vce_qa]
+    set result [oppoint::vce [oppoint_data vce [list vce_qb $column]] vce_qb]
     return [list {*}[figures $result {low high peak}] [oppoint::vce_breaks $result]]
 }
 
 test oppoint-3.1 {two plateaus give the on and off levels} -body {
-    vce_case {0 0.5 100e-9 0.8 125e-9 0.5 150e-9 0.8 175e-9 0.5}
+    vce_case {0 0.5 200e-9 0.8 250e-9 0.5 300e-9 0.8 350e-9 0.5}
 } -result {0.5000 0.8000 0.8000 {}}
 
 test oppoint-3.2 {static low 0.301 V is inside} -body {
-    vce_case {0 0.6 120e-9 0.301 160e-9 0.6}
+    vce_case {0 0.6 240e-9 0.301 320e-9 0.6}
 } -result {0.3010 0.6000 0.6000 {}}
 
 test oppoint-3.3 {static low 0.299 V is past} -body {
-    vce_case {0 0.6 120e-9 0.299 160e-9 0.6}
+    vce_case {0 0.6 240e-9 0.299 320e-9 0.6}
 } -result {0.2990 0.6000 0.6000 low}
 
 test oppoint-3.4 {static high 0.899 V is inside} -body {
-    vce_case {0 0.6 120e-9 0.899 160e-9 0.6}
+    vce_case {0 0.6 240e-9 0.899 320e-9 0.6}
 } -result {0.6000 0.8990 0.8990 {}}
 
 test oppoint-3.5 {static high 0.901 V is past} -body {
-    vce_case {0 0.6 120e-9 0.901 160e-9 0.6}
+    vce_case {0 0.6 240e-9 0.901 320e-9 0.6}
 } -result {0.6000 0.9010 0.9010 high}
 
 test oppoint-3.6 {peak 1.299 V for 1 ns is inside and not static} -body {
-    vce_case {0 0.6 150e-9 1.299 151e-9 0.6}
+    vce_case {0 0.6 300e-9 1.299 301e-9 0.6}
 } -result {0.6000 0.6000 1.2990 {}}
 
 test oppoint-3.7 {peak 1.301 V for 1 ns is past} -body {
-    vce_case {0 0.6 150e-9 1.301 151e-9 0.6}
+    vce_case {0 0.6 300e-9 1.301 301e-9 0.6}
 } -result {0.6000 0.6000 1.3010 peak}
 
 test oppoint-3.8 {peak at power-up counts} -body {
     vce_case {0 0.6 3e-9 1.52 4e-9 0.6}
 } -result {0.6000 0.6000 1.5200 peak}
 
-test oppoint-3.9 {low and high both past} -body {
-    vce_case {0 0.2 150e-9 1.0}
+test oppoint-3.9 {a static level before 200 ns does not count} -body {
+    vce_case {0 0.2 199e-9 0.6}
+} -result {0.6000 0.6000 0.6000 {}}
+
+test oppoint-3.10 {low and high both past} -body {
+    vce_case {0 0.2 300e-9 1.0}
 } -result {0.2000 1.0000 1.0000 {low high}}
 
-# Whole run of one case. The clock ramps from 0 at 99 ns to vddd at 100 ns,
-# so the first rising edge inside the span is the one at 109.5 ns.
+# Whole run of one case. The clock rises from 0 at 199 ns to vddd at 200 ns,
+# so the first rising edge inside the span is the one at 209.5 ns. ctim and
+# sa are low before the span, which the least values must not see. tail
+# steps between the samples at 299 ns and 300 ns, so its mean by the
+# trapezoid rule is (99 * 0.6 + 0.7 + 100 * 0.8) / 200 = 0.7005 V.
 test oppoint-4.1 {one case: nodes, Ic, R_vi and f} -body {
     set figures [oppoint::measure_case [oppoint_write \
-        [file join $::env(LEG_BUILD) oppoint data whole.dat] {xdut.ctim {0 1.4 150e-9 1.5}}]]
+        [file join $::env(LEG_BUILD) oppoint data whole.dat] {
+            xdut.ctim {0 0.2 150e-9 1.4 300e-9 1.5} xdut.sa {0 0.5 200e-9 1.5 350e-9 2.25}
+            xdut.tail {0 0.6 300e-9 0.8}
+        }]]
     list [format %.3f [dict get $figures node {ctim min}]] \
         [format %.3f [dict get $figures node {ctim max}]] \
-        [format %.3f [dict get $figures node tail]] \
+        [format %.3f [dict get $figures node {sa min}]] \
+        [format %.3f [dict get $figures node {sa max}]] \
+        [format %.4f [dict get $figures node tail]] \
         [format %.2f [expr {[dict get $figures ic] * 1e6}]] \
         [format %.1f [expr {[dict get $figures rvi] * 1e-3}]] \
         [oppoint::frequency $figures]
-} -result {1.400 1.500 1.000 4.00 200.0 {100.00 MHz (9 periods from 109.5 ns)}}
+} -result {1.400 1.500 1.500 2.250 0.7005 4.00 200.0 {100.00 MHz (19 periods from 209.5 ns)}}
+
+# Out with count rising edges, 30 ns apart from 210 ns on
+proc slow_clock {count} {
+    set column {0 0.0}
+    for {set edge 0} {$edge < $count} {incr edge} {
+        set rise [expr {210e-9 + $edge * 30e-9}]
+        lappend column $rise 3.3 [expr {$rise + 10e-9}] 0.0
+    }
+    return $column
+}
+
+test oppoint-4.2 {five full periods are enough} -body {
+    set figures [oppoint::measure_case [oppoint_write \
+        [file join $::env(LEG_BUILD) oppoint data five.dat] [list out [slow_clock 6]]]]
+    oppoint::frequency $figures
+} -result {33.33 MHz (5 periods from 209.5 ns)}
+
+test oppoint-4.3 {four full periods are too few} -body {
+    oppoint::measure_case [oppoint_write \
+        [file join $::env(LEG_BUILD) oppoint data four.dat] [list out [slow_clock 5]]]
+} -returnCodes error -match glob \
+    -result {*four.dat: out has 4 full periods from 200 ns to 400 ns, 5 are needed}
+
+test oppoint-4.4 {out that never toggles} -body {
+    oppoint::measure_case [oppoint_write [file join $::env(LEG_BUILD) oppoint data stuck.dat] {out 0}]
+} -returnCodes error -match glob \
+    -result {*stuck.dat: out has 0 full periods from 200 ns to 400 ns, 5 are needed}
 
 # Missing or garbled input
 proc case_error {name changes args} {
@@ -214,28 +253,32 @@ test oppoint-5.1 {missing file} -body {
 test oppoint-5.2 {garbled line} -body {
     set path [oppoint_write [file join $::env(LEG_BUILD) oppoint data garbled.dat]]
     set channel [open $path a]
-    puts $channel " 2.01e-07 0.0 1.0 oops"
+    puts $channel " 4.01e-07 0.0 1.0 oops"
     close $channel
     oppoint::measure_case $path
 } -returnCodes error -match glob -result {*garbled.dat:* does not parse*}
 
 test oppoint-5.3 {missing device column} -body {
-    case_error nocolumn {vdss.xm_dis.xc6 {}}
-} -returnCodes error -match glob -result {*nocolumn.dat has no column vdss.xm_dis.xc6}
+    case_error nocolumn {vdss.xbias.xmrd {}}
+} -returnCodes error -match glob -result {*nocolumn.dat has no column vdss.xbias.xmrd}
 
 test oppoint-5.4 {missing V_CE column} -body {
-    case_error novce {vce_bf {}}
-} -returnCodes error -match glob -result {*novce.dat has no column vce_bf}
+    case_error novce {vce_qs1 {}}
+} -returnCodes error -match glob -result {*novce.dat has no column vce_qs1}
 
-test oppoint-5.5 {run ends before 200 ns} -body {
-    case_error short {} 150e-9
-} -returnCodes error -match glob -result {*short.dat covers 0 ns to 150 ns*}
+test oppoint-5.5 {missing node column} -body {
+    case_error nonode {xdut.gsw {}}
+} -returnCodes error -match glob -result {*nonode.dat has no column xdut.gsw}
 
-test oppoint-5.6 {follower without current} -body {
+test oppoint-5.6 {run ends before 400 ns} -body {
+    case_error short {} 399e-9
+} -returnCodes error -match glob -result {*short.dat covers 0 ns to 399 ns*}
+
+test oppoint-5.7 {follower without current} -body {
     case_error noic {ic 0}
 } -returnCodes error -match glob -result {*the follower carries no current}
 
-test oppoint-5.7 {unknown statistic} -body {
+test oppoint-5.8 {unknown statistic} -body {
     oppoint::statistic [oppoint_data empty] xdut.tail median
 } -returnCodes error -result {unknown statistic "median"}
 
@@ -261,6 +304,7 @@ proc oppoint_folder {name {changes {}}} {
 # Run the post script on a folder; returns {status stdout stderr}
 proc run_oppoint_post {folder} {
     global oppoint_root
+    puts "oppoint: running the post script on $folder"
     set status 0
     if {[catch {exec tclsh [file join $oppoint_root benches oppoint_post.tcl] $folder \
             >$folder.out 2>$folder.err} message options]} {
@@ -281,22 +325,25 @@ test oppoint-6.1 {six cases inside every limit: tables and no flag} -body {
         [string match "*oppoint: 0 flagged values*" $output] \
         [string match "*| node | typ, 1.00 V | typ, 1.80 V | fast, 1.00 V*" $tables] \
         [string match "*| m_dis output cascode | xm_dis XC2 to XC5, XC7 to XC10 | 400 | 400 |*" $tables] \
+        [string match "*| bias sum sources | xbias XSP0, XSP1, XSN0, XSN1 | 400 | 400 |*" $tables] \
         [string match "*| q_sw side A (XQ1, XQ4) | 0.600 | 0.600 | 0.600 |*" $tables] \
+        [string match "*| R_vi (kOhm) | 200.0 | 200.0 |*" $tables] \
         [string match "*No value is outside its limit.*" $tables]
-} -result {0 {} 6 1 1 1 1 1}
+} -result {0 {} 6 1 1 1 1 1 1 1}
 
 test oppoint-6.2 {margin 99.5 mV and V_CE peak 1.301 V at slow, vc_high are flagged} -body {
     set folder [oppoint_folder flagged {slow_high {
-        vdss.xcmp.xts 0.5005 vce_s2 {0 0.6 150e-9 1.301 151e-9 0.6}
+        vdss.xcmp.xfb5 0.5005 vce_sb {0 0.6 300e-9 1.301 301e-9 0.6}
     }}]
     lassign [run_oppoint_post $folder] status output errors
     set tables [read_text [file join $folder tables.md]]
+    set fold "cmp fold sources | xcmp XFA0 to XFA5, XFB0 to XFB5"
     list $status [string match "*oppoint: 2 flagged values*" $output] \
-        [string match "*| cmp switched-stage tail | xcmp XTS | 400 | 400 | 400 | 400 | 400 | **99** |*" $tables] \
-        [string match "*| cmp XS2 | 0.600 | 0.600 | 0.600 | 0.600 | 0.600 | **1.301** |*" $tables] \
+        [string match "*| $fold | 400 | 400 | 400 | 400 | 400 | **99** |*" $tables] \
+        [string match "*| cmp XSB | 0.600 | 0.600 | 0.600 | 0.600 | 0.600 | **1.301** |*" $tables] \
         [string match "*2 values are outside their limits.*" $tables] \
-        [string match "*| cmp switched-stage tail (xcmp XTS) | margin at least 100 mV | slow, 1.80 V |*" $tables] \
-        [string match "*| cmp XS2 | V_CE peak at most 1.3 V | slow, 1.80 V |*" $tables]
+        [string match "*| cmp fold sources (xcmp XFA0 to XFA5, XFB0 to XFB5) | margin at least 100 mV | slow, 1.80 V |*" $tables] \
+        [string match "*| cmp XSB | V_CE peak at most 1.3 V | slow, 1.80 V |*" $tables]
 } -result {0 1 1 1 1 1 1}
 
 test oppoint-6.3 {one case missing: exit 1 and no tables} -body {
@@ -310,14 +357,21 @@ test oppoint-6.3 {one case missing: exit 1 and no tables} -body {
 test oppoint-6.4 {garbled case: exit 1 and no tables} -body {
     set folder [oppoint_folder garbled]
     set channel [open [file join $folder typ_high oppoint.dat] a]
-    puts $channel " 2.01e-07 nan"
+    puts $channel " 4.01e-07 nan"
     close $channel
     lassign [run_oppoint_post $folder] status output errors
     list $status [string match "oppoint_post: *typ_high/oppoint.dat:* does not parse*" $errors] \
         [file exists [file join $folder tables.md]]
 } -result {1 1 0}
 
-test oppoint-6.5 {no folder argument} -body {
+test oppoint-6.5 {too few periods in one case: exit 1 and no tables} -body {
+    set folder [oppoint_folder stopped [dict create slow_low [list out [slow_clock 5]]]]
+    lassign [run_oppoint_post $folder] status output errors
+    list $status [string match "oppoint_post: *slow_low/oppoint.dat: out has 4 full periods*" $errors] \
+        [file exists [file join $folder tables.md]]
+} -result {1 1 0}
+
+test oppoint-6.6 {no folder argument} -body {
     set folder [file join $::env(LEG_BUILD) oppoint noargument]
     set status 0
     if {[catch {exec tclsh [file join $oppoint_root benches oppoint_post.tcl] \
@@ -327,9 +381,36 @@ test oppoint-6.5 {no folder argument} -body {
     list $status [string trim [read_text $folder.err]]
 } -result {2 {usage: tclsh oppoint_post.tcl RUN_FOLDER}}
 
-test oppoint-6.6 {a folder that does not exist} -body {
+test oppoint-6.7 {a folder that does not exist} -body {
     lassign [run_oppoint_post [file join $::env(LEG_BUILD) oppoint nowhere]] status output errors
     list $status [string match "oppoint_post: *nowhere is not a folder*" $errors]
 } -result {1 1}
+
+# Deck and post script
+
+# Words of the set lines of a list in the deck's .control block
+proc deck_list {name} {
+    global oppoint_root
+    set words {}
+    foreach line [split [read_text [file join $oppoint_root benches oppoint.sp]] \n] {
+        if {[regexp "^set $name = \\( (.*) \\)\$" $line -> items]} {
+            lappend words {*}[lsearch -all -inline -not -exact $items "\$$name"]
+        }
+    }
+    return $words
+}
+
+test oppoint-7.1 {the deck saves exactly the devices of the margin table} -body {
+    set table [concat {*}[lmap row $oppoint::groups {lindex $row 2}]]
+    set deck [concat [deck_list nmos] [deck_list pmos]]
+    list [llength $deck] [expr {[lsort $deck] eq [lsort -unique $table]}] \
+        [expr {[llength $table] == [llength [lsort -unique $table]]}]
+} -result {90 1 1}
+
+test oppoint-7.2 {the V_CE rows are exactly the columns of vce.inc} -body {
+    set text [read_text [file join $oppoint_root benches vce.inc]]
+    regexp -line {^set vce_list = \( (.*) \)$} $text -> columns
+    expr {[lsort $columns] eq [lsort [lmap row $oppoint::transistors {lindex $row 1}]]}
+} -result 1
 
 cleanupTests

@@ -3,9 +3,9 @@
 * Bias: bandgap-type current, levels, cascode gates and start-up hold
 .subckt bias vdda vss ngh pg pgc gnc gpc gcv gsw vlevt vlev1 gd hold
 * PTAT loop: equal currents in Q1 and in eight units of Q8 over Rp
-XPP1 sp1 pgp vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XPPC1 pgp pgc sp1 vdda sg13_hv_pmos w=4u l=1u ng=1
-XNC8 pgp s2 c8 vss sg13_hv_nmos w=2u l=1u ng=1
+XPP1 sp1 pgp vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XPPC1 pgp pgc sp1 vdda sg13_hv_pmos w=4u l=0.5u ng=1
+XNC8 pgp s2 c8 vss sg13_hv_nmos w=8u l=1u ng=1
 XQ80 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ81 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ82 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
@@ -15,42 +15,42 @@ XQ85 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ86 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ87 c8 bq e8 vss npn13G2 Nx=1 le=0.9u we=0.07u
 XRP e8 vss vss rppd w=0.5u l=21u
-XPP2 sp2 pgp vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XPPC2 bq pgc sp2 vdda sg13_hv_pmos w=4u l=1u ng=1
+XPP2 sp2 pgp vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XPPC2 bq pgc sp2 vdda sg13_hv_pmos w=4u l=0.5u ng=1
 XQ1 bq bq vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 
 * Vbe loop: Vbe of Q5 across Rc
-XPN1 sn1 pgn vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XPNC1 pgn pgc sn1 vdda sg13_hv_pmos w=4u l=1u ng=1
+XPN1 sn1 pgn vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XPNC1 pgn pgc sn1 vdda sg13_hv_pmos w=4u l=0.5u ng=1
 XMN pgn y x vss sg13_hv_nmos w=4u l=1u ng=1
 XRC x vss vss rppd w=0.5u l=137u
 XQ5 c5 x vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XNC5 y s2 c5 vss sg13_hv_nmos w=2u l=1u ng=1
-XPN2 sn2 pgn vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XPNC2 y pgc sn2 vdda sg13_hv_pmos w=4u l=1u ng=1
+XNC5 y s2 c5 vss sg13_hv_nmos w=8u l=1u ng=1
+XPN2 sn2 pgn vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XPNC2 y pgc sn2 vdda sg13_hv_pmos w=4u l=0.5u ng=1
 
 * Sum of both currents: flat nmos gate ngh and flat pmos gate pg
-XSP0 ssp0 pgp vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XSP1 ssp0 pgp vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XSPC0 ngh pgc ssp0 vdda sg13_hv_pmos w=8u l=1u ng=1
-XSN0 ssn0 pgn vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XSN1 ssn0 pgn vdda vdda sg13_hv_pmos w=4u l=2u ng=1
-XSNC0 ngh pgc ssn0 vdda sg13_hv_pmos w=8u l=1u ng=1
-XNH ngh ngh vss vss sg13_hv_nmos w=4u l=2u ng=1
+XSP0 ssp0 pgp vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XSP1 ssp0 pgp vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XSPC0 ngh pgc ssp0 vdda sg13_hv_pmos w=8u l=0.5u ng=1
+XSN0 ssn0 pgn vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XSN1 ssn0 pgn vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XSNC0 ngh pgc ssn0 vdda sg13_hv_pmos w=8u l=0.5u ng=1
+XNH ngh ngh vss vss sg13_hv_nmos w=4u l=1u ng=1
 XCNH ngh vss cap_cmim w=8u l=8u
-XNG pg ngh vss vss sg13_hv_nmos w=2u l=2u ng=1
-XPG spg pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XPGC pg pgc spg vdda sg13_hv_pmos w=4u l=0.5u ng=1
+XNG ng1 ngh vss vss sg13_hv_nmos w=2u l=1u ng=1
+XNGK pg s2 ng1 vss sg13_hv_nmos w=8u l=1u ng=1
+XPG spg pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XPGC pg pgc spg vdda sg13_hv_pmos w=8u l=0.5u ng=1
 
 * pmos cascode gate, fed apart from the loops so that they settle fast
-XMGC pgc pgc vdda vdda sg13_hv_pmos w=4u l=2u ng=1
+XMGC pgc pgc vdda vdda sg13_hv_pmos w=3u l=2u ng=1
 XNGC pgc vdda vss vss sg13_hv_nmos w=0.5u l=8u ng=1
 
-* Gate of the npn collector cascodes: two diodes and a resistor
-XMS ss pg vdda vdda sg13_hv_pmos w=1u l=1u ng=1
-XMSC s2 pgc ss vdda sg13_hv_pmos w=1u l=0.5u ng=1
-XRS2 s2 s2r vss rppd w=0.5u l=80u
-XQS2 s2r s2r s1 vss npn13G2 Nx=1 le=0.9u we=0.07u
+* Gate of the npn collector cascodes: two diodes
+XMS ss pgp vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMSC s2 pgc ss vdda sg13_hv_pmos w=4u l=0.5u ng=1
+XQS2 s2 s2 s1 vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQS1 s1 s1 vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 
 * Start-up: kick both loops until ngh rises
@@ -59,47 +59,50 @@ XUN up ngh vss vss sg13_hv_nmos w=6u l=1u ng=1
 XUI1 pgp up vss vss sg13_hv_nmos w=1u l=1u ng=1
 XUI2 pgn up vss vss sg13_hv_nmos w=1u l=1u ng=1
 XUI3 pgc up vss vss sg13_hv_nmos w=1u l=1u ng=1
-XUI4 s2 up vdda vss sg13_hv_nmos w=0.5u l=4u ng=1
 
-* Hold: high with the supply until the bias current is up
+* Hold: high with the supply until the bias current and vlevt are up
 XHP hold vss vdda vdda sg13_hv_pmos w=0.5u l=8u ng=1
 XCH hold vdda cap_cmim w=6u l=6u
-XHN hold ngh vss vss sg13_hv_nmos w=2u l=1u ng=1
+XHN hold ngh hm vss sg13_hv_nmos w=2u l=1u ng=1
+XHN2 hm vlevt vss vss sg13_hv_nmos w=2u l=1u ng=1
 
 * Cascode gates of the current mirrors and the converter enable
-XMG1 sg1 pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XMGC1 gnc pgc sg1 vdda sg13_hv_pmos w=4u l=0.5u ng=1
-XNGN gnc gnc vss vss sg13_hv_nmos w=1u l=2u ng=1
-XNGP gpc ngh vss vss sg13_hv_nmos w=2u l=2u ng=1
-XPGP gpc gpc vdda vdda sg13_hv_pmos w=3u l=1u ng=1
-XMG2 sg2 pg vdda vdda sg13_hv_pmos w=2u l=1u ng=1
-XMGC2 gcv pgc sg2 vdda sg13_hv_pmos w=2u l=0.5u ng=1
+XMG1 sg1 pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XMGC1 gnc pgc sg1 vdda sg13_hv_pmos w=8u l=0.5u ng=1
+XNGN gnc gnc vss vss sg13_hv_nmos w=1u l=1u ng=1
+XNGP gpc ngh vss vss sg13_hv_nmos w=2u l=1u ng=1
+XPGP gpc gpc vdda vdda sg13_hv_pmos w=1u l=1u ng=1
+XMG2 sg2 pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMGC2 gcv pgc sg2 vdda sg13_hv_pmos w=4u l=0.5u ng=1
 XNE2 gcv gcv ge1 vss sg13_hv_nmos w=2u l=2u ng=1
 XNE1 ge1 ge1 vss vss sg13_hv_nmos w=2u l=2u ng=1
 
 * Cascode gate of the switched stage, a replica diode on vlevt
-XMW1 sw1 pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XMWC1 gsw pgc sw1 vdda sg13_hv_pmos w=4u l=0.5u ng=1
+XMW1 sw1 pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XMWC1 gsw pgc sw1 vdda sg13_hv_pmos w=8u l=0.5u ng=1
 XCW gsw vlevt cap_cmim w=12u l=12u
 XNW gsw gsw vlevt vss sg13_hv_nmos w=2.2u l=0.45u ng=1
 
 * Level references: a replica nmos diode over I R, so that each follower
 * gives I R at its source
-XMR1 sr1 pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XMRC1 g1 pgc sr1 vdda sg13_hv_pmos w=4u l=0.5u ng=1
-XNR1 g1 g1 r1 vss sg13_hv_nmos w=1u l=0.5u ng=1
-XRR1 r1 vss vss rppd w=0.5u l=182u
-XCG1 g1 vss cap_cmim w=8u l=8u
+XMR1 g1 pg vdda vdda sg13_hv_pmos w=16u l=1u ng=1
+XNR1 g1 g1 r1 vss sg13_hv_nmos w=2u l=0.5u ng=1
+XRR1 r1 vss vss rppd w=0.5u l=91u
+XCG1 g1 vss cap_cmim w=4u l=4u
 XNF1 vdda g1 vlev1 vss sg13_hv_nmos w=40u l=0.5u ng=1
 XCL1 vlev1 vss cap_cmim w=36u l=36u
-XMRD srd pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XMRCD gd pgc srd vdda sg13_hv_pmos w=4u l=0.5u ng=1
-XNRD gd gd rdd vss sg13_hv_nmos w=1u l=0.5u ng=1
-XRRD rdd vss vss rppd w=0.5u l=131u
+XMRD gd pg vdda vdda sg13_hv_pmos w=16u l=1u ng=1
+XNRD gd gd rdd vss sg13_hv_nmos w=2u l=0.5u ng=1
+XRRD rdd vss vss rppd w=0.5u l=65.5u
 XCGD gd vss cap_cmim w=8u l=8u
 
-* Level of r_hys and the switched stage: the stage's surplus current in Ry
-XRY vlevt vss vss rppd w=1u l=33.9u
+* Level of r_hys and the switched stage: a pmos follower sinks the stage's
+* surplus current, its gate a replica diode over I R
+XMRT srt pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XPRT gt gt srt srt sg13_hv_pmos w=2u l=0.5u ng=1
+XRRT gt vss vss rppd w=0.5u l=13u
+XCGT gt vss cap_cmim w=8u l=8u
+XPFT vss gt vlevt vlevt sg13_hv_pmos w=24u l=0.5u ng=1
 XCLT vlevt vss cap_cmim w=36u l=36u
 .ends bias
 
@@ -108,21 +111,21 @@ XCLT vlevt vss cap_cmim w=36u l=36u
 * input stage
 XP1A p1a ctim pe1 vss npn13G2 Nx=1 le=0.9u we=0.07u
 XP1B p1b tap pe1 vss npn13G2 Nx=1 le=0.9u we=0.07u
-XTP1 pe1 nght vss vss sg13_hv_nmos w=28u l=2u ng=1
+XTP1 pe1 nght vss vss sg13_hv_nmos w=28u l=1u ng=1
 XRL1A vlev1 p1a vss rppd w=1u l=7.9u
 XRL1B vlev1 p1b vss rppd w=1u l=7.9u
 
 * q_sw base drive, 0.35 V of swing
 XBA bb p1b be vss npn13G2 Nx=1 le=0.9u we=0.07u
 XBB ba p1a be vss npn13G2 Nx=1 le=0.9u we=0.07u
-XTB be nght vss vss sg13_hv_nmos w=20u l=2u ng=1
+XTB be nght vss vss sg13_hv_nmos w=20u l=1u ng=1
 XRLBA vlev1 ba vss rppd w=1u l=9.2u
 XRLBB vlev1 bb vss rppd w=1u l=9.2u
 
 * gain stage, in the loop through r_hys only
 XP2A p2a p1a pe2 vss npn13G2 Nx=1 le=0.9u we=0.07u
 XP2B p2b p1b pe2 vss npn13G2 Nx=1 le=0.9u we=0.07u
-XTP2 pe2 nght vss vss sg13_hv_nmos w=8u l=2u ng=1
+XTP2 pe2 nght vss vss sg13_hv_nmos w=8u l=1u ng=1
 XRL2A vlev1 p2a vss rppd w=1u l=26.1u
 XRL2B vlev1 p2b vss rppd w=1u l=26.1u
 
@@ -130,23 +133,23 @@ XRL2B vlev1 p2b vss rppd w=1u l=26.1u
 * vlevt by pmos sources and held off the npn collectors by nmos cascodes
 XSA sca p2a se vss npn13G2 Nx=1 le=0.9u we=0.07u
 XSB scb p2b se vss npn13G2 Nx=1 le=0.9u we=0.07u
-XTS se nght vss vss sg13_hv_nmos w=9u l=2u ng=1
+XTS se nght vss vss sg13_hv_nmos w=9u l=1u ng=1
 XCA sa gsw sca vss sg13_hv_nmos w=10u l=0.45u ng=1
 XCB sb gsw scb vss sg13_hv_nmos w=10u l=0.45u ng=1
-XFA0 fa pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XFA1 fa pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XFA2 fa pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XFA3 fa pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XFA4 fa pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XFA5 fa pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XFCA sa pgc fa vdda sg13_hv_pmos w=24u l=0.5u ng=1
-XFB0 fb pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XFB1 fb pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XFB2 fb pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XFB3 fb pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XFB4 fb pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XFB5 fb pg vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XFCB sb pgc fb vdda sg13_hv_pmos w=24u l=0.5u ng=1
+XFA0 fa pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XFA1 fa pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XFA2 fa pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XFA3 fa pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XFA4 fa pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XFA5 fa pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XFCA sa pgc fa vdda sg13_hv_pmos w=48u l=0.5u ng=1
+XFB0 fb pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XFB1 fb pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XFB2 fb pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XFB3 fb pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XFB4 fb pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XFB5 fb pg vdda vdda sg13_hv_pmos w=8u l=1u ng=1
+XFCB sb pgc fb vdda sg13_hv_pmos w=48u l=0.5u ng=1
 
 * load on sb matching r_hys on sa
 XRD0 sb dm0 vss rppd w=1u l=4u
@@ -164,9 +167,9 @@ XRD9 dm8 vlevt vss rppd w=1u l=4u
 * Output buffer on vddd
 .subckt buf inp inn out vddd ngh vss
 * differential stage with mirror load
-XN1 x1 inp bt vss sg13_hv_nmos w=8u l=0.5u ng=1
-XN2 x2 inn bt vss sg13_hv_nmos w=8u l=0.5u ng=1
-XNT bt ngh vss vss sg13_hv_nmos w=8u l=2u ng=1
+XN1 x1 inp bt vss sg13_hv_nmos w=16u l=0.5u ng=1
+XN2 x2 inn bt vss sg13_hv_nmos w=16u l=0.5u ng=1
+XNT bt ngh vss vss sg13_hv_nmos w=8u l=1u ng=1
 XP1 x1 x1 vddd vddd sg13_hv_pmos w=4u l=0.5u ng=1
 XP2 x2 x1 vddd vddd sg13_hv_pmos w=4u l=0.5u ng=1
 * inverters; the first is skewed to centre the slow rise of x2
@@ -211,7 +214,7 @@ xq_sw ctim ba dump bb tail vss q_sw
 
 * Dump node follower, its gate a replica of the level
 XND vdda gd dump vss sg13_hv_nmos w=100u l=0.5u ng=1
-XNDB dump nght vss vss sg13_hv_nmos w=10u l=2u ng=1
+XNDB dump nght vss vss sg13_hv_nmos w=10u l=1u ng=1
 
 * Timing capacitor
 xc_tim ctim vss c_tim

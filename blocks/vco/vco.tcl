@@ -11,8 +11,8 @@ leg::capbank c_tim -units 16 -centroid
 
 # Voltage-to-current converter: follower with its enable cascode, and R_vi
 leg::mirror m_vi -dev hv_nmos -w 20 -l 2 -ratio {1} -dummies 1 -cascode 1
-leg::resarray r_vi -dev rppd -w 0.5 -l 20 -units {6} -dummies 1
+leg::resarray r_vi -dev rppd -w 0.5 -l 20 -units {7} -dummies 1
 
 # Copy of Ic and the discharge mirror, both cascoded
 leg::mirror m_cp -dev hv_pmos -w 4 -l 1 -ratio {1} -dummies 1 -cascode 1
-leg::mirror m_dis -dev hv_nmos -w 4 -l 1 -ratio {1 8} -dummies 1 -cascode 1
+leg::mirror m_dis -dev hv_nmos -w 8 -l 1 -ratio {1 8} -dummies 1 -cascode 1
