@@ -1,0 +1,32 @@
+* drift: frequency and V_CE from -40 C to 125 C at vc_mid
+.param vdd=3.3
+vdda vdda 0 pwl(0 0 1n {vdd})
+vddd vddd 0 pwl(0 0 1n {vdd})
+* vc_mid is 1.4 V, the middle of the 1.0 V to 1.8 V range of the tune bench
+vctl vctrl 0 1.4
+xdut vctrl out vdda vddd 0 vco
+cl out 0 50f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Five temperatures, each run from power-up. The temperature is set after
+* reset, because reset reloads the deck and drops an option set before it.
+let point = 0
+foreach celsius -40 0 27 85 125
+  reset
+  option temp=$celsius
+  tran 50p 400n
+  let idd = -i(vdda) - i(vddd)
+  .include $ROOT/benches/vce.inc
+  let out = v(out)
+  let vddd = v(vddd)
+  * QS1 diode voltage, a thermometer at a flat current
+  let vbe = v(xdut.xbias.s1)
+  wrdata drift_{$&point}.dat out vddd idd vbe $vce_list
+  let point = point + 1
+end
+.endc
+.end
