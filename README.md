@@ -135,11 +135,13 @@ The benches are ngspice decks in benches/ with a `.control` script, run by `sign
 
 | bench | runs | prints |
 |---|---|---|
-| tune | nine control voltages from 1.0 V to 1.8 V, 300 ns each from power-up | vc_low_v, vc_high_v, f_low_mhz, f_high_mhz, nonlin_pct, duty_min_pct, duty_max_pct, idd_max_ma, vce_max_v |
-| window | vc_low and vc_high | the two thresholds at the capacitor, the window, the swing of `sb` and their ratio |
+| tune | nine control voltages from 1.0 V to 1.8 V, 400 ns each from power-up, the second half measured | vc_low_v, vc_high_v, f_low_mhz, f_high_mhz, nonlin_pct, duty_min_pct, duty_max_pct, idd_max_ma, vce_max_v |
+| push | vc_mid (1.4 V) with both supplies at 3.0, 3.3 and 3.6 V | f at each supply, pushing_pct_per_v, vce_max_v |
+| drift | vc_mid at -40, 0, 27, 85 and 125 C | f and the Vbe of an npn13G2 diode at each temperature, ppm_per_c, vce_max_v; fails when the Vbe does not fall by 0.9 to 1.6 mV/K, which shows that each temperature took effect |
+| window | vc_low and vc_high, each at -40, 27 and 125 C | the two thresholds at the capacitor, the window, the swing of `sb` and their ratio, the ripple of `vlevt`, `vlev1` and `gd`, the swing of the dump node and the loop delay td |
 | oppoint | `make oppoint`, at typ, fast and slow and both ends of the range | node voltages, saturation margins and V_CE tables in build/oppoint/tables.md |
 
-To run one bench at one corner on the schematic, type `signoff sim signoff/vco.toml tune --schematic --corner typ`. benches/charge_time.tcl holds the first-order period calculation, and benches/ideal.sp the ideal-element deck that its test compares against. The design and its figures are described in doc/design.md.
+To run one bench at one corner on the schematic, type `signoff sim signoff/vco.toml tune --schematic --corner typ`. Every bench takes its V_CE columns from benches/vce.inc, one `let` line for each npn13G2 device, read into the deck's `.control` script with `.include $ROOT/benches/vce.inc`. benches/charge_time.tcl holds the first-order period calculation, and benches/ideal.sp the ideal-element deck that its test compares against. The design and its figures are described in doc/design.md.
 
 ## Sign-off
 
@@ -150,7 +152,7 @@ signoff/vco.toml includes the locked specification and lists every primitive cel
 | path | content |
 |---|---|
 | leg/ | the Tcl package, one file a command, shared option parsing and view writers, and the KLayout PCell script |
-| blocks/vco/ | vco.tcl, the leg:: calls of the block, and vco.spice, the hand-written schematic |
+| blocks/vco/ | vco.tcl, the leg:: calls of the block, and vco.spice, the schematic, written directly as SPICE (bias, cmp, buf, m_outc and the top level) |
 | benches/ | ngspice decks and their tclsh post scripts |
 | scripts/ | oppoint.sh, which runs the operating-point bench at every corner |
 | checks/ | the project's own layout checks (ring, supply, LU.b, wide-metal spacing) |
