@@ -23,31 +23,8 @@ namespace eval drift {
 # Files drift_0.dat to drift_4.dat of the run folder, and no others
 proc drift::files {folder} {
     variable temperatures
-    set found [glob -nocomplain -directory $folder -types f drift_*.dat]
-    if {[llength $found] == 0} {
-        error "no drift_*.dat in $folder"
-    }
-    set paths [dict create]
-    foreach path $found {
-        if {![regexp {^drift_([0-9]+)\.dat$} [file tail $path] -> digits]} {
-            error "[file tail $path] is not named drift_<k>.dat"
-        }
-        scan $digits %d point
-        if {[dict exists $paths $point]} {
-            error "point $point is written twice"
-        }
-        dict set paths $point $path
-    }
-    set count [llength $temperatures]
-    for {set point 0} {$point < $count} {incr point} {
-        if {![dict exists $paths $point]} {
-            error "drift_$point.dat ([lindex $temperatures $point] C) is missing"
-        }
-    }
-    if {[dict size $paths] != $count} {
-        error "[dict size $paths] drift points, the deck runs exactly $count"
-    }
-    return [lmap point [lsort -integer [dict keys $paths]] {dict get $paths $point}]
+    set notes [lmap celsius $temperatures {format " (%s C)" $celsius}]
+    return [measure::numbered_files $folder drift point [llength $temperatures] $notes]
 }
 
 # Clock, mean QS1 diode voltage after settling and greatest V_CE of one

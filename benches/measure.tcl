@@ -7,6 +7,44 @@ namespace eval measure {
     variable least_periods 5
 }
 
+# Waveform files PREFIX_<k>.dat of a run folder, one for each run k from
+# 0, in order of k. With count, exactly count runs must be there, and notes
+# holds a text for each k that the message of a missing file adds; with an
+# empty count any number from one on will do, as long as no k is missing.
+# Noun names a run in the messages ("point" or "run").
+proc measure::numbered_files {folder prefix noun {count {}} {notes {}}} {
+    set found [glob -nocomplain -directory $folder -types f ${prefix}_*.dat]
+    if {[llength $found] == 0} {
+        error "no ${prefix}_*.dat in $folder"
+    }
+    set paths [dict create]
+    foreach path $found {
+        if {![regexp "^${prefix}_(\[0-9\]+)\\.dat\$" [file tail $path] -> digits]} {
+            error "[file tail $path] is not named ${prefix}_<k>.dat"
+        }
+        scan $digits %d run
+        if {[dict exists $paths $run]} {
+            error "$noun $run is written twice"
+        }
+        dict set paths $run $path
+    }
+    set last [tcl::mathfunc::max {*}[dict keys $paths]]
+    set expected [expr {$count eq "" ? [dict size $paths] : $count}]
+    for {set run 0} {$run < $expected} {incr run} {
+        if {[dict exists $paths $run]} {
+            continue
+        }
+        if {$count eq ""} {
+            error "${prefix}_$run.dat is missing, ${noun}s run to $last"
+        }
+        error "${prefix}_$run.dat[lindex $notes $run] is missing"
+    }
+    if {[dict size $paths] != $expected} {
+        error "[dict size $paths] $prefix ${noun}s, the deck runs exactly $count"
+    }
+    return [lmap run [lsort -integer [dict keys $paths]] {dict get $paths $run}]
+}
+
 # Read a file written by wrdata with wr_singlescale and wr_vecnames. Returns
 # a dict of path, names and columns (name -> list of values).
 proc measure::read_wrdata {path} {

@@ -15,31 +15,7 @@ namespace eval push {
 # Files push_0.dat to push_2.dat of the run folder, and no others
 proc push::files {folder} {
     variable supplies
-    set found [glob -nocomplain -directory $folder -types f push_*.dat]
-    if {[llength $found] == 0} {
-        error "no push_*.dat in $folder"
-    }
-    set paths [dict create]
-    foreach path $found {
-        if {![regexp {^push_([0-9]+)\.dat$} [file tail $path] -> digits]} {
-            error "[file tail $path] is not named push_<k>.dat"
-        }
-        scan $digits %d run
-        if {[dict exists $paths $run]} {
-            error "run $run is written twice"
-        }
-        dict set paths $run $path
-    }
-    set count [llength $supplies]
-    for {set run 0} {$run < $count} {incr run} {
-        if {![dict exists $paths $run]} {
-            error "push_$run.dat is missing"
-        }
-    }
-    if {[dict size $paths] != $count} {
-        error "[dict size $paths] push runs, the deck runs exactly $count"
-    }
-    return [lmap run [lsort -integer [dict keys $paths]] {dict get $paths $run}]
+    return [measure::numbered_files $folder push run [llength $supplies]]
 }
 
 # Mean of vddd after settling, which must match the supply of the run

@@ -9,31 +9,11 @@ namespace eval tune {
 # Files tune_<k>.dat of the run folder in order of k, with no k missing
 proc tune::files {folder} {
     variable least_points
-    set found [glob -nocomplain -directory $folder -types f tune_*.dat]
-    if {[llength $found] == 0} {
-        error "no tune_*.dat in $folder"
+    set paths [measure::numbered_files $folder tune point]
+    if {[llength $paths] < $least_points} {
+        error "[llength $paths] tune points, at least $least_points are needed"
     }
-    set paths [dict create]
-    foreach path $found {
-        if {![regexp {^tune_([0-9]+)\.dat$} [file tail $path] -> digits]} {
-            error "[file tail $path] is not named tune_<k>.dat"
-        }
-        scan $digits %d point
-        if {[dict exists $paths $point]} {
-            error "point $point is written twice"
-        }
-        dict set paths $point $path
-    }
-    set count [dict size $paths]
-    for {set point 0} {$point < $count} {incr point} {
-        if {![dict exists $paths $point]} {
-            error "tune_$point.dat is missing, points run to [tcl::mathfunc::max {*}[dict keys $paths]]"
-        }
-    }
-    if {$count < $least_points} {
-        error "$count tune points, at least $least_points are needed"
-    }
-    return [lmap point [lsort -integer [dict keys $paths]] {dict get $paths $point}]
+    return $paths
 }
 
 # Control voltage of one point, held constant after settling

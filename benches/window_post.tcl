@@ -17,31 +17,7 @@ namespace eval window {
 # Files window_<k>.dat of the run folder, one for every run and no others
 proc window::files {folder} {
     variable runs
-    set found [glob -nocomplain -directory $folder -types f window_*.dat]
-    if {[llength $found] == 0} {
-        error "no window_*.dat in $folder"
-    }
-    set paths [dict create]
-    foreach path $found {
-        if {![regexp {^window_([0-9]+)\.dat$} [file tail $path] -> digits]} {
-            error "[file tail $path] is not named window_<k>.dat"
-        }
-        scan $digits %d run
-        if {[dict exists $paths $run]} {
-            error "run $run is written twice"
-        }
-        dict set paths $run $path
-    }
-    set count [llength $runs]
-    for {set run 0} {$run < $count} {incr run} {
-        if {![dict exists $paths $run]} {
-            error "window_$run.dat is missing"
-        }
-    }
-    if {[dict size $paths] != $count} {
-        error "[dict size $paths] window runs, the deck runs exactly $count"
-    }
-    return [lmap run [lsort -integer [dict keys $paths]] {dict get $paths $run}]
+    return [measure::numbered_files $folder window run [llength $runs]]
 }
 
 # Start of the settled part of a run

@@ -485,4 +485,52 @@ test measure-9.8 {unequal spacing of vctrl} -body {
     } {point 3: vctrl 0.9000 V}
 } -result {1 {} 1}
 
+# Numbered waveform files. Each case writes empty files of the given names
+# into a fresh folder and returns the tails in the order found, or the error.
+proc numbered_case {name files args} {
+    set folder [file join $::env(LEG_BUILD) measure numbered $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach file $files {
+        close [open [file join $folder $file] w]
+    }
+    if {[catch {measure::numbered_files $folder {*}$args} result]} {
+        return [list error [string map [list $folder FOLDER] $result]]
+    }
+    return [lmap path $result {file tail $path}]
+}
+
+test measure-10.1 {eleven runs of eleven, in order of k and not of name} -body {
+    set files [lmap k {10 3 0 7 1 9 2 8 4 6 5} {format run_%d.dat $k}]
+    lrange [numbered_case exact $files run run 11] 8 end
+} -result {run_8.dat run_9.dat run_10.dat}
+
+test measure-10.2 {one run missing of three} -body {
+    numbered_case missing {run_0.dat run_2.dat} run run 3 {{ (a)} { (b)} { (c)}}
+} -result {error {run_1.dat (b) is missing}}
+
+test measure-10.3 {four runs where the deck runs three} -body {
+    numbered_case extra {run_0.dat run_1.dat run_2.dat run_3.dat} run run 3
+} -result {error {4 run runs, the deck runs exactly 3}}
+
+test measure-10.4 {no file at all} -body {
+    numbered_case none {other.dat} run run 3
+} -result {error {no run_*.dat in FOLDER}}
+
+test measure-10.5 {a file not named run_<k>.dat} -body {
+    numbered_case garbled {run_0.dat run_x.dat} run run 2
+} -result {error {run_x.dat is not named run_<k>.dat}}
+
+test measure-10.6 {the same k twice} -body {
+    numbered_case twice {run_0.dat run_1.dat run_01.dat} run run 2
+} -result {error {run 1 is written twice}}
+
+test measure-10.7 {any count from one on, with a gap} -body {
+    numbered_case gap {pt_0.dat pt_1.dat pt_3.dat} pt point
+} -result {error {pt_2.dat is missing, points run to 3}}
+
+test measure-10.8 {any count from one on, without a gap} -body {
+    numbered_case open {pt_1.dat pt_0.dat} pt point
+} -result {pt_0.dat pt_1.dat}
+
 cleanupTests
