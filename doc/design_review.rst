@@ -18,9 +18,9 @@ gave findings 15 to 20, and the plan revised once more was read again, which
 gave findings 21 to 24. These rows follow the Design review of the VCO plan,
 sections Review of the first schematic and Review of the revised plan, third
 round. The schematic of the first step of the core's rework, with its
-departures from the plan, was reviewed once more by a reader who had the
+departures from the plan, had one more review in this session, given the
 schematic, the plan and the figures of the design notes, which gave findings
-25 on.
+25 to 30.
 
 Findings
 ========
@@ -340,9 +340,10 @@ Severity is high, medium or low, or "not a fault" where the plan was right.
        is 2.14 points (44.89 % to 55.47 %), and 6 seeds are outside 47 % to
        53 %; at vc_high σ is 1.41 points and 4 seeds are out. With MOS
        mismatch alone σ is 2.16 points (15 seeds), with npn13G2 and rppd
-       mismatch alone 0.37 (8 seeds). By hand, the single 8/1 µm input unit
-       of ``m_dis`` at 73 mV of overdrive gives 3.66 % of current error and
-       the ``m_cp`` unit 1.65 %, together a duty σ of 2.15 points.
+       mismatch alone 0.37 (8 seeds). Worked from the kit's mismatch figures,
+       the single 8/1 µm input unit of ``m_dis`` at 73 mV of overdrive gives
+       3.66 % of current error and the ``m_cp`` unit 1.65 %, together a duty
+       σ of 2.15 points.
      - high
      - Decision 8: Ic at vc_low of 10 µA or more and at least 0.25 V of
        overdrive on every mirror; the ``m_dis`` input and ``m_cp`` sized to
