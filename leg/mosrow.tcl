@@ -255,6 +255,26 @@ proc leg::mos_row {device w l slots gate_nets rail_nets body {cascode {}}} {
     set lower_middle [expr {($lower_tap_y1 + $lower_tap_y2) / 2}]
     lappend shapes [list via1 -$stub_half [expr {$lower_middle - 20}] $stub_half [expr {$lower_middle + 20}]]
 
+    # With two rows, a third tap runs between them, so that the inner ends of
+    # tall rows also lie within 20 um of a tie (LU.b). It sits halfway
+    # between the outlines of the two rows, under the gate rails, and joins
+    # the body stub at the left with a via1.
+    if {$cascode ne ""} {
+        set inner_low [lindex [dict get $unit outline] 3]
+        set inner_high [expr {$row_y + [lindex [dict get $upper outline] 1]}]
+        if {$inner_high - $inner_low < $tap_height + 2 * $gap} {
+            error "leg: no room for a tap between the rows ([expr {$inner_high - $inner_low}] of [expr {$tap_height + 2 * $gap}] grid units)"
+        }
+        set inner_y1 [expr {(($inner_low + $inner_high - $tap_height) / 2 / 2) * 2}]
+        set inner_y2 [expr {$inner_y1 + $tap_height}]
+        lappend shapes [list $tap_diffusion $tap_x1 $inner_y1 $tap_x2 $inner_y2]
+        lappend shapes [list $tap_contact [expr {$tap_x1 + 20}] [expr {$inner_y1 + 20}] \
+            [expr {$tap_x2 - 20}] [expr {$inner_y2 - 20}]]
+        lappend shapes [list metal1 $tap_x1 $inner_y1 $tap_x2 $inner_y2]
+        set inner_middle [expr {($inner_y1 + $inner_y2) / 2}]
+        lappend shapes [list via1 -$stub_half [expr {$inner_middle - 20}] $stub_half [expr {$inner_middle + 20}]]
+    }
+
     # Upper dummies reach the tap with a via1 instead of a rail
     if {$cascode ne ""} {
         foreach source $dummies {

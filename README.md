@@ -54,7 +54,7 @@ A wrong option stops the command with a one-line error that names the option, an
 
 Unit devices of W × L um are placed in one row, in an order that spreads each device evenly and is symmetric where the ratio allows ({1 4} gives B B A B B). N dummies (default 1) stand at each end with gate, drain and source on the body net. The gates share one rail. The input's drain is not tied to the gate inside the cell, so you can connect the mirror as a simple or a cascoded one.
 
-With `-cascode LC`, a second row of W × LC devices is placed above the first, upside down, one over every unit, input included, so that the input and the outputs see the same drain voltage. Each unit then drains into an inner net of its output (`in_mid`, `out_mid`), and the cascode above it takes that net to the port. The cascode gates share the rail `gc`.
+With `-cascode LC`, a second row of W × LC devices is placed above the first, upside down, one over every unit, input included, so that the input and the outputs see the same drain voltage. Each unit then drains into an inner net of its output (`in_mid`, `out_mid`), and the cascode above it takes that net to the port. The cascode gates share the rail `gc`. Taps run above the upper row, below the lower row and between the two rows, so that rows of tall devices (m_vi has 20 um ones) keep every part of their N+ within 20 um of a tie (LU.b).
 
 | port | meaning |
 |---|---|
