@@ -210,7 +210,7 @@ This step has two versions of the schematic, at commits 621727a and a9d71fd. The
 
 The misses that remain are on signoff/pending with their best figures: the drift stretch row, pushing at slow over 0.5 %/V, the window ratio over 0.11 at vc_high, the ripple of `vlevt` and `vlev1`, the dump swing at fast and 125 C, td, the supply current target at fast, and the saturation margins and V_CE below.
 
-One tune point takes about 30 s of single-thread ngspice at typ (400 ns with a 50 ps step ceiling), and the whole spec check of `signoff run` took 465 s at commit 47e3ef7 with the three corners and three benches in parallel on this 8-core machine, which other simulations shared at the time.
+Run time: `bash .ci/run` on a clean clone at commit 6b21847, pinned to two cores with `taskset -c 0,1` and with an empty HOME, took 856 s, of which the spec check of `signoff run` (tune, push and drift at the three corners) took 706 s. At commit 47e3ef7 the spec check took 465 s on this 8-core machine while other simulations shared it.
 
 ## Headroom tables
 
