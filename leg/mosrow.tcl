@@ -241,24 +241,28 @@ proc leg::mos_row {device w l slots gate_nets rail_nets body {cascode {}}} {
         set tap_diffusion hvpsd
         set tap_contact hvpsc
     }
-    lappend shapes [list $tap_diffusion $tap_x1 $tap_y1 $tap_x2 $tap_y2]
-    lappend shapes [list $tap_contact [expr {$tap_x1 + 20}] [expr {$tap_y1 + 20}] \
-        [expr {$tap_x2 - 20}] [expr {$tap_y2 - 20}]]
-    lappend shapes [list metal1 $tap_x1 $tap_y1 $tap_x2 $tap_y2]
-    set tap_middle [expr {($tap_y1 + $tap_y2) / 2}]
-    lappend shapes [list via1 -$stub_half [expr {$tap_middle - 20}] $stub_half [expr {$tap_middle + 20}]]
+
+    # Draw a tap from y1 to y2 across the row, with a via1 onto the body stub
+    # at the left; returns its middle height
+    set tap {{y1 y2} {
+        upvar 1 shapes shapes tap_diffusion tap_diffusion tap_contact tap_contact \
+            tap_x1 tap_x1 tap_x2 tap_x2 stub_half stub_half
+        lappend shapes [list $tap_diffusion $tap_x1 $y1 $tap_x2 $y2]
+        lappend shapes [list $tap_contact [expr {$tap_x1 + 20}] [expr {$y1 + 20}] \
+            [expr {$tap_x2 - 20}] [expr {$y2 - 20}]]
+        lappend shapes [list metal1 $tap_x1 $y1 $tap_x2 $y2]
+        set middle [expr {($y1 + $y2) / 2}]
+        lappend shapes [list via1 -$stub_half [expr {$middle - 20}] $stub_half [expr {$middle + 20}]]
+        return $middle
+    }}
+    set tap_middle [apply $tap $tap_y1 $tap_y2]
     apply $stub -$stub_half $stub_half [expr {$tap_middle + 32}] $body
-    lappend shapes [list $tap_diffusion $tap_x1 $lower_tap_y1 $tap_x2 $lower_tap_y2]
-    lappend shapes [list $tap_contact [expr {$tap_x1 + 20}] [expr {$lower_tap_y1 + 20}] \
-        [expr {$tap_x2 - 20}] [expr {$lower_tap_y2 - 20}]]
-    lappend shapes [list metal1 $tap_x1 $lower_tap_y1 $tap_x2 $lower_tap_y2]
-    set lower_middle [expr {($lower_tap_y1 + $lower_tap_y2) / 2}]
-    lappend shapes [list via1 -$stub_half [expr {$lower_middle - 20}] $stub_half [expr {$lower_middle + 20}]]
+    apply $tap $lower_tap_y1 $lower_tap_y2
 
     # With two rows, a third tap runs between them, so that the inner ends of
     # tall rows also lie within 20 um of a tie (LU.b). It sits halfway
-    # between the outlines of the two rows, under the gate rails, and joins
-    # the body stub at the left with a via1.
+    # between the outlines of the two rows, under the gate rails. Dummies of
+    # the upper row reach the top tap with a via1 instead of a rail.
     if {$cascode ne ""} {
         set inner_low [lindex [dict get $unit outline] 3]
         set inner_high [expr {$row_y + [lindex [dict get $upper outline] 1]}]
@@ -266,17 +270,7 @@ proc leg::mos_row {device w l slots gate_nets rail_nets body {cascode {}}} {
             error "leg: no room for a tap between the rows ([expr {$inner_high - $inner_low}] of [expr {$tap_height + 2 * $gap}] grid units)"
         }
         set inner_y1 [expr {(($inner_low + $inner_high - $tap_height) / 2 / 2) * 2}]
-        set inner_y2 [expr {$inner_y1 + $tap_height}]
-        lappend shapes [list $tap_diffusion $tap_x1 $inner_y1 $tap_x2 $inner_y2]
-        lappend shapes [list $tap_contact [expr {$tap_x1 + 20}] [expr {$inner_y1 + 20}] \
-            [expr {$tap_x2 - 20}] [expr {$inner_y2 - 20}]]
-        lappend shapes [list metal1 $tap_x1 $inner_y1 $tap_x2 $inner_y2]
-        set inner_middle [expr {($inner_y1 + $inner_y2) / 2}]
-        lappend shapes [list via1 -$stub_half [expr {$inner_middle - 20}] $stub_half [expr {$inner_middle + 20}]]
-    }
-
-    # Upper dummies reach the tap with a via1 instead of a rail
-    if {$cascode ne ""} {
+        apply $tap $inner_y1 [expr {$inner_y1 + $tap_height}]
         foreach source $dummies {
             lassign $source sx1 sy1 sx2 sy2
             lappend shapes [list metal2 $sx1 [expr {$sy2 - 20}] $sx2 [expr {$tap_middle + 32}]]
