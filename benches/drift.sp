@@ -14,11 +14,13 @@ set wr_vecnames
 
 * Five temperatures, each run from power-up. The temperature is set after
 * reset, because reset reloads the deck and drops an option set before it.
+* The post script leaves 7 periods after power-up to settle and measures
+* the next 5. At slow and 125 C they end at about 322 ns.
 let point = 0
 foreach celsius -40 0 27 85 125
   reset
   option temp=$celsius
-  tran 60p 400n
+  tran 60p 350n
   let idd = -i(vdda) - i(vddd)
   .include $ROOT/benches/vce.inc
   let out = v(out)

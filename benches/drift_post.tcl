@@ -18,6 +18,10 @@ namespace eval drift {
 
     # Drift printed when out stops at some temperature
     variable stopped_ppm 1e6
+
+    # Full periods left to settle after power-up, and full periods measured
+    variable settle 7
+    variable measured 5
 }
 
 # Files drift_0.dat to drift_4.dat of the run folder, and no others
@@ -27,14 +31,16 @@ proc drift::files {folder} {
     return [measure::numbered_files $folder drift point [llength $temperatures] $notes]
 }
 
-# Clock, mean QS1 diode voltage after settling and greatest V_CE of one
-# temperature
+# Clock, mean QS1 diode voltage over the measured periods and greatest
+# V_CE of one temperature
 proc drift::measure_point {path} {
+    variable settle
+    variable measured
     set data [measure::read_wrdata $path]
-    set clock [measure::oscillation $data]
     set times [measure::column $data time]
+    set clock [measure::counted $data [lindex $times 0] [lindex $times end] $settle $measured]
     set vbe [measure::mean_between $times [measure::column $data vbe] \
-        [dict get $clock start] [lindex $times end]]
+        [dict get $clock from] [dict get $clock to]]
     return [dict create clock $clock vbe $vbe peak [measure::vce_max $data]]
 }
 
@@ -85,8 +91,9 @@ proc drift::main {} {
         if {$stress eq "" || [lindex $peak 0] > [lindex $stress 0]} {
             set stress [list {*}$peak $celsius]
         }
-        puts [format "drift: %s C f %.4f MHz vbe %.4f V periods %d" \
-            $celsius [lindex $frequencies end] [lindex $vbes end] [dict get $clock periods]]
+        puts [format "drift: %s C f %.4f MHz vbe %.4f V periods %d from %.3f ns" \
+            $celsius [lindex $frequencies end] [lindex $vbes end] [dict get $clock periods] \
+            [expr {[dict get $clock from] * 1e9}]]
         if {[dict get $clock state] ne "running"} {
             lappend stopped $celsius
             puts [string trimright "drift: $celsius C out is stuck [dict get $clock state], [dict get $clock note]" " ,"]

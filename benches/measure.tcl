@@ -196,39 +196,102 @@ proc measure::mean_between {times values start stop} {
     return [expr {$area / ($stop - $start)}]
 }
 
+# Crossings of out through level from start to just before stop, as
+# {rising falling}
+proc measure::edges {times out level start stop} {
+    set found {}
+    foreach edge {rise fall} {
+        lappend found [lmap time [crossings $times $out $level $edge] {
+            if {$time < $start || $time >= $stop} continue
+            set time
+        }]
+    }
+    return $found
+}
+
+# Half of the mean of vddd from start to stop, the level of every edge of out
+proc measure::half_supply {data start stop} {
+    set times [column $data time]
+    set level [expr {[mean_between $times [column $data vddd] $start $stop] / 2.0}]
+    if {$level <= 0} {
+        error [format "%s: vddd is not positive from %.4g ns to %.4g ns" \
+            [dict get $data path] [expr {$start * 1e9}] [expr {$stop * 1e9}]]
+    }
+    return $level
+}
+
+# Period, duty and supply current over the full periods from rising edge
+# first to rising edge last. Crossings alternate, so each period holds
+# exactly one falling edge.
+proc measure::periods {result data rising falling first last} {
+    set begin [lindex $rising $first]
+    set end [lindex $rising $last]
+    set count [expr {$last - $first}]
+    set high 0.0
+    foreach fall $falling {
+        if {$fall > $begin && $fall < $end} {
+            set high [expr {$high + $fall}]
+        }
+    }
+    set high [expr {$high - [tcl::mathop::+ {*}[lrange $rising $first $last-1]]}]
+    set span [expr {$end - $begin}]
+    dict set result state running
+    dict set result periods $count
+    dict set result period [expr {$span / $count}]
+    dict set result f [expr {$count / $span}]
+    dict set result duty [expr {100.0 * $high / $span}]
+    dict set result idd [mean_between [column $data time] [column $data idd] $begin $end]
+    dict set result from $begin
+    dict set result to $end
+    return $result
+}
+
+# An output that stopped toggling more than two periods before stop counts
+# as stopped, because the periods before it do not describe the final
+# state. A stopped output takes its figures from hold_start to hold_stop.
+proc measure::still_running {result data rising falling stop hold_start hold_stop} {
+    set quiet [expr {$stop - max([lindex $rising end], [lindex $falling end])}]
+    if {$quiet <= 2.0 * [dict get $result period]} {
+        return $result
+    }
+    set note [format "out stops toggling at %.4g ns" [expr {($stop - $quiet) * 1e9}]]
+    return [stopped $result $data $hold_start $hold_stop $note]
+}
+
+# Mean of a column from start to stop, over which it must move by at most
+# spread
+proc measure::held {data name start stop spread} {
+    set times [column $data time]
+    set values [column $data $name]
+    set first [lsearch -sorted -real -bisect $times $start]
+    set last [lsearch -sorted -real -bisect $times $stop]
+    set samples [lrange $values [expr {max($first, 0)}] $last]
+    set moved [expr {[tcl::mathfunc::max {*}$samples] - [tcl::mathfunc::min {*}$samples]}]
+    if {$moved > $spread} {
+        error [format "%s: %s moves by %.4g V from %.4g ns to %.4g ns" \
+            [dict get $data path] $name $moved [expr {$start * 1e9}] [expr {$stop * 1e9}]]
+    }
+    return [mean_between $times $values $start $stop]
+}
+
 # Frequency, duty and supply current of the out column after settling.
 # Returns a dict of state (running, low or high), f (Hz), period (s),
-# duty (%), idd (A), periods, level (V), start and note.
+# duty (%), idd (A), periods, level (V), start, from and to (the first and
+# last rising edge measured) and note.
 proc measure::oscillation {data} {
     variable settle
     variable least_periods
     set times [column $data time]
-    set out [column $data out]
-    set supply [column $data vddd]
-    set current [column $data idd]
-
-    # Settled part and the half-supply level
     set first [lindex $times 0]
     set end [lindex $times end]
     set start [expr {$first + $settle * ($end - $first)}]
-    set level [expr {[mean_between $times $supply $start $end] / 2.0}]
-    if {$level <= 0} {
-        error "[dict get $data path]: vddd is not positive after settling"
-    }
-
-    set rising [lmap time [crossings $times $out $level rise] {
-        if {$time < $start} continue
-        set time
-    }]
-    set falling [lmap time [crossings $times $out $level fall] {
-        if {$time < $start} continue
-        set time
-    }]
+    set level [half_supply $data $start $end]
+    lassign [edges $times [column $data out] $level $start $end] rising falling
     set result [dict create level $level start $start note ""]
 
     # Stopped oscillator: no crossing after settling
     if {[llength $rising] + [llength $falling] == 0} {
-        return [stopped $result $times $out $current $start $end $level ""]
+        return [stopped $result $data $start $end ""]
     }
 
     set periods [expr {[llength $rising] - 1}]
@@ -236,60 +299,129 @@ proc measure::oscillation {data} {
         error "[dict get $data path]: out toggles but only [expr {max($periods, 0)}] full\
             periods follow the settling time, $least_periods are needed; lengthen the transient"
     }
+    set result [periods $result $data $rising $falling 0 $periods]
+    return [still_running $result $data $rising $falling $end $start $end]
+}
 
-    # An output that stopped toggling well before the end counts as stopped,
-    # because the periods before it do not describe the final state.
-    set span [expr {[lindex $rising end] - [lindex $rising 0]}]
-    set period [expr {$span / $periods}]
-    set quiet [expr {$end - max([lindex $rising end], [lindex $falling end])}]
-    if {$quiet > 2.0 * $period} {
-        set note [format "out stops toggling at %.4g ns" \
-            [expr {($end - $quiet) * 1e9}]]
-        return [stopped $result $times $out $current $start $end $level $note]
+# Frequency, duty and supply current of one step of a stepped run, which
+# holds from start to stop. The first skip full periods after start are
+# left to settle, and the next count are measured. Where out no longer
+# crosses its level in the second half of the step, it is stopped, and
+# its figures are taken from the middle of the step to a tenth of the
+# step before its end, clear of the next step; where it toggles but too
+# few periods fit, the step is too short to decide. Returns the dict of
+# measure::oscillation.
+proc measure::counted {data start stop skip count} {
+    if {$skip < 0 || $count < 1} {
+        error "a counted measurement needs skip 0 or more and count 1 or more, not $skip and $count"
     }
+    set times [column $data time]
+    set middle [expr {($start + $stop) / 2.0}]
+    set level [half_supply $data $middle $stop]
+    lassign [edges $times [column $data out] $level $start $stop] rising falling
+    set result [dict create level $level start $start note ""]
 
-    # High time over the full periods. Crossings alternate, so each period
-    # holds exactly one falling edge.
-    set first_rise [lindex $rising 0]
-    set last_rise [lindex $rising end]
-    set high 0.0
-    foreach fall $falling {
-        if {$fall > $first_rise && $fall < $last_rise} {
-            set high [expr {$high + $fall}]
+    set last [expr {$skip + $count}]
+    set clear [expr {$stop - 0.1 * ($stop - $start)}]
+    if {[llength $rising] <= $last} {
+        set late [lmap time [concat $rising $falling] {
+            if {$time < $middle} continue
+            set time
+        }]
+        if {[llength $late] == 0} {
+            return [stopped $result $data $middle $clear ""]
         }
+        error [format "%s: out toggles but only %d full periods follow the step at %.4g ns,\
+            %d to settle and %d to measure are needed; lengthen the step" \
+            [dict get $data path] [expr {max([llength $rising] - 1, 0)}] \
+            [expr {$start * 1e9}] $skip $count]
     }
-    set high [expr {$high - [tcl::mathop::+ {*}[lrange $rising 0 end-1]]}]
+    set result [periods $result $data $rising $falling $skip $last]
+    return [still_running $result $data $rising $falling $stop $middle $clear]
+}
 
-    dict set result state running
-    dict set result periods $periods
-    dict set result period $period
-    dict set result f [expr {1.0 / $period}]
-    dict set result duty [expr {100.0 * $high / $span}]
-    dict set result idd [mean_between $times $current $first_rise $last_rise]
-    return $result
+# Steps of a stepped run from its column name, which counts the steps:
+# 0 from the start of the run, then one more at each step, each change
+# taking at most ramp seconds. Returns a {start stop} span for each step,
+# from the time the count passes the middle of its change to the time the
+# next one does, the first from the start and the last to the end.
+proc measure::steps {data name {ramp 2e-9}} {
+    set path [dict get $data path]
+    set times [column $data time]
+    set counts [column $data $name]
+
+    # Whole counts, never falling, from 0
+    if {abs([lindex $counts 0]) > 1e-3} {
+        error [format "%s: %s starts at %g, not at 0" $path $name [lindex $counts 0]]
+    }
+    set final [lindex $counts end]
+    if {abs($final - round($final)) > 1e-3} {
+        error [format "%s: %s ends at %g, not at a whole count" $path $name $final]
+    }
+    set previous [lindex $counts 0]
+    foreach time $times count $counts {
+        if {$count < $previous - 1e-9} {
+            error [format "%s: %s falls at %.4g ns" $path $name [expr {$time * 1e9}]]
+        }
+        set previous $count
+    }
+
+    # Each change must be a single step of one, over at most ramp
+    set spans {}
+    set start [lindex $times 0]
+    for {set step 1} {$step <= round($final)} {incr step} {
+        lassign [crossings $times $counts [expr {$step - 0.5}] rise] middle
+        lassign [crossings $times $counts [expr {$step - 1 + 1e-3}] rise] leaves
+        lassign [crossings $times $counts [expr {$step - 1e-3}] rise] reaches
+        if {$reaches - $leaves > $ramp} {
+            error [format "%s: %s takes %.4g ns to go from %d to %d, more than %.4g ns" \
+                $path $name [expr {($reaches - $leaves) * 1e9}] [expr {$step - 1}] $step \
+                [expr {$ramp * 1e9}]]
+        }
+        lappend spans [list $start $middle]
+        set start $middle
+    }
+    lappend spans [list $start [lindex $times end]]
+
+    # Each count must hold between its two changes
+    set step 0
+    foreach span $spans {
+        lassign $span start stop
+        set count [value_at $times $counts [expr {($start + $stop) / 2.0}]]
+        if {$stop - $start <= 2.0 * $ramp || abs($count - $step) > 1e-3} {
+            error [format "%s: %s does not hold at %d from %.4g ns to %.4g ns" \
+                $path $name $step [expr {$start * 1e9}] [expr {$stop * 1e9}]]
+        }
+        incr step
+    }
+    return $spans
 }
 
 # Figures of an output stuck at one level: duty 0 % low, 100 % high, and
-# the current averaged over the settled part
-proc measure::stopped {result times out current start end level note} {
-    set high [expr {[lindex $out end] >= $level}]
+# the current averaged from start to stop
+proc measure::stopped {result data start stop note} {
+    set times [column $data time]
+    set high [expr {[value_at $times [column $data out] $stop] >= [dict get $result level]}]
     dict set result state [expr {$high ? "high" : "low"}]
     dict set result periods 0
     dict set result period 0.0
     dict set result f 0.0
     dict set result duty [expr {$high ? 100.0 : 0.0}]
-    dict set result idd [mean_between $times $current $start $end]
+    dict set result idd [mean_between $times [column $data idd] $start $stop]
+    dict set result from $start
+    dict set result to $stop
     dict set result note $note
     return $result
 }
 
 # Delays from the comparator, where ba_bb crosses zero, to out at half of
-# vddd (read at each sample), over the settled part. Each out edge is paired
+# vddd (read at each sample), over the settled part or from start to stop
+# where they are given. Each out edge is paired
 # with the latest comparator crossing before it. Returns a dict of rise and
 # fall (mean delays to rising and falling out edges, s), skew (s), rises,
 # falls (edge counts), period (s), start and sense (the direction of ba_bb
 # that a rising out edge follows).
-proc measure::edge_delays {data} {
+proc measure::edge_delays {data {start ""} {stop ""}} {
     variable settle
     variable least_periods
     set path [dict get $data path]
@@ -300,12 +432,17 @@ proc measure::edge_delays {data} {
 
     # Out edges after settling
     set first [lindex $times 0]
-    set start [expr {$first + $settle * ([lindex $times end] - $first)}]
+    if {$start eq ""} {
+        set start [expr {$first + $settle * ([lindex $times end] - $first)}]
+    }
+    if {$stop eq ""} {
+        set stop [lindex $times end]
+    }
     set above [lmap level $out rail $supply {expr {$level - $rail / 2.0}}]
     set edges {}
     foreach edge {rise fall} {
         foreach time [crossings $times $above 0.0 $edge] {
-            if {$time >= $start} {
+            if {$time >= $start && $time <= $stop} {
                 lappend edges [list $time $edge]
             }
         }

@@ -1,7 +1,19 @@
 * push: frequency against supply at the middle of the control range
-.param vsup=3.0
-vdda vdda 0 pwl(0 0 1n {vsup})
-vddd vddd 0 pwl(0 0 1n {vsup})
+.param vdd=3.3
+
+* Both supplies power up to 3.0 V, then step to 3.3 V and 3.6 V in the
+* same transient. The node point counts the steps, and the supplies follow
+* it. Each step takes 20 ns, because the capacitor XCH of the start-up
+* clamp couples the supply edge into hold: a 2 ns step lifts hold from
+* 0.11 V to 0.27 V at slow, a 20 ns step to 0.16 V. The post script leaves
+* 7 periods after power-up and 10 after each step to settle and measures
+* the next 8. Each supply lasts 20 periods at slow at 0.9 times its
+* frequency, after about 230 ns of power-up for the first. The three
+* supplies are the same at every corner, so the corner's vdd is not used.
+vpoint point 0 pwl(0 0 440n 0 460n 1 685n 1 705n 2)
+bdda vdda 0 v = min(time / 1n, 1) * (3.0 + 0.3 * v(point))
+bddd vddd 0 v = min(time / 1n, 1) * (3.0 + 0.3 * v(point))
+
 * vc_mid is 1.1 V, the middle of the 0.55 V to 1.65 V of the tune bench
 vctl vctrl 0 1.1
 xdut vctrl out vdda vddd 0 vco
@@ -12,20 +24,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Run each supply from power-up. The three supplies are the same at
-* every corner, so the corner's vdd is not used.
-let point = 0
-foreach supply 3.0 3.3 3.6
-  alterparam vsup = $supply
-  reset
-  tran 60p 400n
-  let idd = -i(vdda) - i(vddd)
-  .include $ROOT/benches/vce.inc
-  let out = v(out)
-  let vctrl = v(vctrl)
-  let vddd = v(vddd)
-  wrdata push_{$&point}.dat out vctrl vddd idd $vce_list
-  let point = point + 1
-end
+* Run the three supplies
+tran 60p 940n
+
+* Write the waveforms
+let idd = -i(bdda) - i(bddd)
+.include $ROOT/benches/vce.inc
+let out = v(out)
+let vctrl = v(vctrl)
+let vddd = v(vddd)
+let point = v(point)
+wrdata push_0.dat out vctrl vddd idd point $vce_list
 .endc
 .end

@@ -3,32 +3,30 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval push {
-    # Supplies (V) of push_0.dat to push_2.dat in the order the deck runs
-    # them, and how far the mean of vddd after settling may lie from them
+    # Supplies (V) in the order the deck steps through them, and how far
+    # the mean of vddd over the measured periods may lie from them
     variable supplies {3.0 3.3 3.6}
     variable supply_tolerance 10e-3
 
     # Pushing printed when the oscillator stops at any supply
     variable stopped_pct 1e3
+
+    # Full periods left to settle after power-up and after each step, full
+    # periods measured at each supply, and the longest a step takes (s)
+    variable settle_power_up 7
+    variable settle_step 10
+    variable measured 8
+    variable ramp 21e-9
 }
 
-# Files push_0.dat to push_2.dat of the run folder, and no others
-proc push::files {folder} {
-    variable supplies
-    return [measure::numbered_files $folder push run [llength $supplies]]
-}
-
-# Mean of vddd after settling, which must match the supply of the run
-proc push::supply {data expected} {
+# Mean of vddd from start to stop, which must match the supply of the step
+proc push::supply {data start stop expected} {
     variable supply_tolerance
-    set times [measure::column $data time]
-    set first [lindex $times 0]
-    set end [lindex $times end]
-    set start [expr {$first + $measure::settle * ($end - $first)}]
-    set mean [measure::mean_between $times [measure::column $data vddd] $start $end]
+    set mean [measure::mean_between [measure::column $data time] \
+        [measure::column $data vddd] $start $stop]
     if {abs($mean - $expected) > $supply_tolerance} {
-        error [format "%s: vddd averages %.4f V after settling, the run is meant for %.1f V" \
-            [dict get $data path] $mean $expected]
+        error [format "%s: vddd averages %.4f V from %.4g ns to %.4g ns, the step is meant for %.1f V" \
+            [dict get $data path] $mean [expr {$start * 1e9}] [expr {$stop * 1e9}] $expected]
     }
     return $mean
 }
@@ -37,43 +35,49 @@ proc push::main {argv} {
     variable supplies
     variable stopped_pct
     variable supply_tolerance
+    variable settle_power_up
+    variable settle_step
+    variable measured
+    variable ramp
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
         error "SIGNOFF_DIR is not set"
     }
 
-    # The corner's own supply, given as the one argument, picks the run
+    # The corner's own supply, given as the one argument, picks the supply
     # that the tune bench matches at vc_mid
     if {[llength $argv] != 1 || ![string is double -strict [lindex $argv 0]]} {
         error "give the corner's supply in volts as the one argument, not \"$argv\""
     }
     set own [lindex $argv 0]
-    set paths [files $::env(SIGNOFF_DIR)]
+    set path [lindex [measure::numbered_files $::env(SIGNOFF_DIR) push run 1] 0]
+    set data [measure::read_wrdata $path]
+    set spans [measure::steps $data point $ramp]
+    if {[llength $spans] != [llength $supplies]} {
+        error "$path holds [llength $spans] supplies, the deck steps through exactly [llength $supplies]"
+    }
 
-    # Measure each run
+    # Measure each supply
     set frequencies {}
     set stopped {}
-    set stress ""
-    set run 0
-    foreach path $paths expected $supplies {
-        set data [measure::read_wrdata $path]
-        set mean [supply $data $expected]
-        set clock [measure::oscillation $data]
+    set step 0
+    foreach span $spans expected $supplies {
+        set skip [expr {$step == 0 ? $settle_power_up : $settle_step}]
+        set clock [measure::counted $data {*}$span $skip $measured]
+        set from [dict get $clock from]
+        set to [dict get $clock to]
+        set mean [supply $data $from $to $expected]
         set control [measure::mean_between [measure::column $data time] \
-            [measure::column $data vctrl] [dict get $clock start] \
-            [lindex [measure::column $data time] end]]
-        set peak [measure::vce_max $data]
+            [measure::column $data vctrl] $from $to]
         lappend frequencies [expr {[dict get $clock f] / 1e6}]
-        if {$stress eq "" || [lindex $peak 0] > [lindex $stress 0]} {
-            set stress [list {*}$peak $run]
-        }
-        puts [format "push: run %d vddd %.4f V vctrl %.4f V f %.4f MHz duty %.2f %% idd %.4f mA periods %d" \
-            $run $mean $control [lindex $frequencies end] [dict get $clock duty] \
-            [expr {[dict get $clock idd] * 1e3}] [dict get $clock periods]]
+        puts [format "push: supply %d vddd %.4f V vctrl %.4f V f %.4f MHz duty %.2f %% idd %.4f mA\
+            periods %d from %.3f ns" $step $mean $control [lindex $frequencies end] \
+            [dict get $clock duty] [expr {[dict get $clock idd] * 1e3}] \
+            [dict get $clock periods] [expr {$from * 1e9}]]
         if {[dict get $clock state] ne "running"} {
-            puts [string trimright "push: run $run out is stuck [dict get $clock state], [dict get $clock note]" " ,"]
+            puts [string trimright "push: supply $step out is stuck [dict get $clock state], [dict get $clock note]" " ,"]
             lappend stopped $expected
         }
-        incr run
+        incr step
     }
 
     # Larger half step over the frequency at the middle supply
@@ -95,16 +99,16 @@ proc push::main {argv} {
             $lower "$low V to $middle V" $upper "$middle V to $high V"]
         puts "push: larger step from $step"
     }
-    lassign $stress vce column time run
-    puts [format "push: greatest V_CE in %s of run %d at %.4f ns" $column $run [expr {$time * 1e9}]]
-    set own_run -1
+    lassign [measure::vce_max $data] vce column time
+    puts [format "push: greatest V_CE in %s at %.4f ns" $column [expr {$time * 1e9}]]
+    set own_step -1
     foreach supply $supplies frequency $frequencies {
-        incr own_run
+        incr own_step
         if {abs($supply - $own) <= $supply_tolerance} {
-            puts [format "push: at the corner's own %s V, run %d gives %.4f MHz" $own $own_run $frequency]
+            puts [format "push: at the corner's own %s V, supply %d gives %.4f MHz" $own $own_step $frequency]
             break
         }
-        if {$own_run == [llength $supplies] - 1} {
+        if {$own_step == [llength $supplies] - 1} {
             puts "push: the corner's own $own V is none of the three supplies"
         }
     }
@@ -118,7 +122,7 @@ proc push::main {argv} {
         vce_max_v [format %.4f $vce]]
 }
 
-# Print the figures only when every run was measured
+# Print the figures only when every supply was measured
 if {[catch {push::main $argv} figures]} {
     puts stderr "push_post: $figures"
     exit 1

@@ -1,8 +1,23 @@
 * tune: frequency, duty, supply current and V_CE over the control range
-.param vdd=3.3 vcin=0.55
+.param vdd=3.3
 vdda vdda 0 pwl(0 0 1n {vdd})
 vddd vddd 0 pwl(0 0 1n {vdd})
-vctl vctrl 0 {vcin}
+
+* Nine points from vc_low (0.55 V) to vc_high (1.65 V) in one transient.
+* The node point counts the steps, and vctrl follows it. The post script
+* measures each point by count: 7 periods after power-up or 6 after a step
+* are left to settle, and the next 5 are measured. At slow the frequency
+* settles to within 0.1 % in 5 periods after a step and in 5 periods after
+* the first full one from power-up, which begins at about 215 ns. Each
+* point lasts 13 periods at 0.72 times the frequency at slow, because the
+* output_ratio fault runs this bench at three quarters of the frequency.
+*
+*   point         0     1      2     3      4    5      6     7      8
+*   vctrl (V)     0.55  0.6875 0.825 0.9625 1.1  1.2375 1.375 1.5125 1.65
+*   length (ns)   615   300    255   225    200  180    165   155    140
+vpoint point 0 pwl(0 0 615n 0 616n 1 915n 1 916n 2 1170n 2 1171n 3 1395n 3 1396n 4
++ 1595n 4 1596n 5 1775n 5 1776n 6 1940n 6 1941n 7 2095n 7 2096n 8)
+bctl vctrl 0 v = 0.55 + 0.1375 * v(point)
 xdut vctrl out vdda vddd 0 vco
 cl out 0 50f
 
@@ -11,25 +26,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Nine points from vc_low to vc_high; each run starts from power-up and
-* lasts the bias settling plus at least 12 periods at the lowest frequency.
-* The 60 ps step ceiling, shared by the benches that signoff runs, keeps CI
-* inside its hour; against 25 ps it reads f 0.10 % high and the buf skew
-* 0.5 ps low at typ and vc_high. At 75 ps three points at fast stopped with
-* a timestep too small in the npn13G2 models, and at 80 ps one.
-let point = 0
-foreach vc 0.55 0.6875 0.825 0.9625 1.1 1.2375 1.375 1.5125 1.65
-  alterparam vcin = $vc
-  reset
-  tran 60p 400n
-  let idd = -i(vdda) - i(vddd)
-  .include $ROOT/benches/vce.inc
-  let out = v(out)
-  let vctrl = v(vctrl)
-  let vddd = v(vddd)
-  let ba_bb = v(xdut.ba) - v(xdut.bb)
-  wrdata tune_{$&point}.dat out vctrl vddd idd ba_bb $vce_list
-  let point = point + 1
-end
+* Run every point. The 60 ps step ceiling, shared by the benches that
+* signoff runs, keeps CI inside its hour; against 25 ps it reads f 0.10 %
+* high and the buf skew 0.5 ps low at typ and vc_high. At 75 ps three
+* points at fast stopped with a timestep too small in the npn13G2 models.
+tran 60p 2235n
+
+* Write the waveforms
+let idd = -i(vdda) - i(vddd)
+.include $ROOT/benches/vce.inc
+let out = v(out)
+let vctrl = v(vctrl)
+let vddd = v(vddd)
+let point = v(point)
+let ba_bb = v(xdut.ba) - v(xdut.bb)
+wrdata tune_0.dat out vctrl vddd idd point ba_bb $vce_list
 .endc
 .end

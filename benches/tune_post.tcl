@@ -4,60 +4,64 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval tune {
     variable least_points 9
+
+    # Full periods left to settle after power-up and after a step, and
+    # full periods measured at each point
+    variable settle_power_up 7
+    variable settle_step 6
+    variable measured 5
+
+    # How far vctrl may move while a point is measured (V)
+    variable control_spread 1e-3
 }
 
-# Files tune_<k>.dat of the run folder in order of k, with no k missing
-proc tune::files {folder} {
+# Clock of every point of the one stepped run, as a list of dicts with
+# the control voltage added
+proc tune::points {data} {
     variable least_points
-    set paths [measure::numbered_files $folder tune point]
-    if {[llength $paths] < $least_points} {
-        error "[llength $paths] tune points, at least $least_points are needed"
+    variable settle_power_up
+    variable settle_step
+    variable measured
+    variable control_spread
+    set spans [measure::steps $data point]
+    if {[llength $spans] < $least_points} {
+        error "[llength $spans] tune points, at least $least_points are needed"
     }
-    return $paths
-}
-
-# Control voltage of one point, held constant after settling
-proc tune::control {data start} {
-    set times [measure::column $data time]
-    set values [measure::column $data vctrl]
-    set settled [lrange $values [lsearch -sorted -real -bisect $times $start] end]
-    set spread [expr {[tcl::mathfunc::max {*}$settled] - [tcl::mathfunc::min {*}$settled]}]
-    if {$spread > 1e-3} {
-        error [format "%s: vctrl moves by %.4g V after settling" [dict get $data path] $spread]
+    set clocks {}
+    foreach span $spans {
+        lassign $span start stop
+        set skip [expr {[llength $clocks] == 0 ? $settle_power_up : $settle_step}]
+        set clock [measure::counted $data $start $stop $skip $measured]
+        dict set clock control [measure::held $data vctrl [dict get $clock from] \
+            [dict get $clock to] $control_spread]
+        lappend clocks $clock
     }
-    return [measure::mean_between $times $values $start [lindex $times end]]
+    return $clocks
 }
 
 proc tune::main {} {
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
         error "SIGNOFF_DIR is not set"
     }
-    set paths [files $::env(SIGNOFF_DIR)]
+    set path [lindex [measure::numbered_files $::env(SIGNOFF_DIR) tune run 1] 0]
+    set data [measure::read_wrdata $path]
+    set clocks [points $data]
 
-    # Measure each point
+    # Report each point
     set controls {}
     set frequencies {}
     set duties {}
     set currents {}
-    set states {}
-    set stress ""
     set point 0
-    foreach path $paths {
-        set data [measure::read_wrdata $path]
-        set clock [measure::oscillation $data]
-        set control [control $data [dict get $clock start]]
-        set peak [measure::vce_max $data]
-        lappend controls $control
+    foreach clock $clocks {
+        lappend controls [dict get $clock control]
         lappend frequencies [expr {[dict get $clock f] / 1e6}]
         lappend duties [dict get $clock duty]
         lappend currents [expr {[dict get $clock idd] * 1e3}]
-        lappend states [dict get $clock state]
-        if {$stress eq "" || [lindex $peak 0] > [lindex $stress 0]} {
-            set stress [list {*}$peak $point]
-        }
-        puts [format "tune: point %d vctrl %.4f V f %.4f MHz duty %.2f %% idd %.4f mA periods %d" \
-            $point $control [lindex $frequencies end] [lindex $duties end] \
-            [lindex $currents end] [dict get $clock periods]]
+        puts [format "tune: point %d vctrl %.4f V f %.4f MHz duty %.2f %% idd %.4f mA\
+            periods %d from %.3f ns" $point [lindex $controls end] [lindex $frequencies end] \
+            [lindex $duties end] [lindex $currents end] [dict get $clock periods] \
+            [expr {[dict get $clock from] * 1e9}]]
         if {[dict get $clock state] ne "running"} {
             puts [string trimright "tune: point $point out is stuck [dict get $clock state], [dict get $clock note]" " ,"]
         }
@@ -89,8 +93,10 @@ proc tune::main {} {
         puts [format "tune: line f %.4f MHz plus %.4f MHz a volt, worst at point %d" \
             [dict get $fit intercept] [dict get $fit slope] [dict get $fit worst]]
     }
-    lassign $stress vce column time point
-    puts [format "tune: greatest V_CE in %s of point %d at %.4f ns" $column $point [expr {$time * 1e9}]]
+
+    # V_CE over the whole run, power-up included
+    lassign [measure::vce_max $data] vce column time
+    puts [format "tune: greatest V_CE in %s at %.4f ns" $column [expr {$time * 1e9}]]
 
     # Figures at the least and greatest vctrl
     set low [lsearch -exact -real $controls [tcl::mathfunc::min {*}$controls]]
@@ -106,15 +112,19 @@ proc tune::main {} {
         idd_max_ma [format %.5f [tcl::mathfunc::max {*}$currents]] \
         vce_max_v [format %.4f $vce]]
 
-    # Buffer delays at vc_high. The pairing takes the sense from the
-    # waveform rather than from the stage's wiring.
-    set data [measure::read_wrdata [lindex $paths $high]]
-    if {[lindex $states $high] ne "running"} {
+    # Buffer delays over the periods measured at vc_high, widened by a
+    # quarter period so that the edges at half of the instant vddd stay in.
+    # The pairing takes the sense from the waveform rather than from the
+    # stage's wiring.
+    set clock [lindex $clocks $high]
+    if {[dict get $clock state] ne "running"} {
         measure::column $data ba_bb
         puts "tune: out does not run at point $high, so the buf delays are not measured"
         return $figures
     }
-    set buffer [measure::edge_delays $data]
+    set margin [expr {[dict get $clock period] / 4.0}]
+    set buffer [measure::edge_delays $data [expr {[dict get $clock from] - $margin}] \
+        [expr {[dict get $clock to] + $margin}]]
     set verb {rise rises fall falls}
     puts [format "tune: buf at point %d, rise delay %.2f ps over %d edges, fall delay %.2f ps\
         over %d edges, out rises when ba - bb %s" $high \

@@ -130,6 +130,11 @@ proc crossings::figures {folder bench crossing} {
     if {![file isfile $path]} {
         error "$path is missing, the $bench run at $crossing did not finish (see $run.log)"
     }
+    return [read_figures $path]
+}
+
+# Lines "name = value" of a post.log, name -> value as printed
+proc crossings::read_figures {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel

@@ -314,11 +314,21 @@ test drift-6.8 {no vce column} -body {
     } {drift_0.dat has no vce_ column}
 } -result {1 {} 1}
 
-test drift-6.9 {too few periods at 0 C} -body {
+# Rising edges from 1.025 ns: a 16 ns period puts 12 of them inside 200 ns,
+# 11 full periods, one short of the 7 left to settle and 5 measured; a
+# 15 ns period puts 13
+test drift-6.9 {11 full periods at 0 C} -body {
     drift_broken short {
-        drift_write [file join $folder drift_1.dat] {*}[drift_data f 40e6 vbe 0.7404]
-    } {drift_1.dat: out toggles but only 3 full periods}
+        drift_write [file join $folder drift_1.dat] {*}[drift_data f 62.5e6 vbe 0.7404]
+    } {drift_1.dat: out toggles but only 11 full periods follow the step at 0 ns, 7 to settle and 5}
 } -result {1 {} 1}
+
+test drift-6.10 {12 full periods at 0 C} -body {
+    set folder [drift_folder least [drift_cases {99 100 100 101 102}]]
+    drift_write [file join $folder drift_1.dat] {*}[drift_data f [expr {1.0 / 15e-9}] vbe 0.7404]
+    lassign [drift_post $folder] status output errors
+    list $status [regexp -line {^drift: 0 C f 66.6667 MHz vbe 0.7404 V periods 5 from 106.025 ns$} $output]
+} -result {0 1}
 
 test drift-6.10 {SIGNOFF_DIR not set} -body {
     set status [catch {exec env -u SIGNOFF_DIR tclsh \

@@ -6,125 +6,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set measure_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $measure_root benches measure.tcl]
 
-# Synthetic data
-
-# Values of a piecewise-linear wave, given as a flat list of time and
-# value, at times in rising order
-proc pwl_values {points times} {
-    set values {}
-    set index 0
-    set last [expr {[llength $points] - 2}]
-    foreach time $times {
-        while {$index < $last && [lindex $points $index+2] <= $time} {
-            incr index 2
-        }
-        lassign [lrange $points $index $index+3] t1 v1 t2 v2
-        if {$t2 eq "" || $time <= $t1 || $t2 == $t1} {
-            lappend values $v1
-        } else {
-            lappend values [expr {$v1 + ($v2 - $v1) * ($time - $t1) / ($t2 - $t1)}]
-        }
-    }
-    return $values
-}
-
-# Names and rows of a clock transient. The duty is the high time at half
-# of vddd, edges are linear ramps of the given rise time, and the clock
-# stops at until and holds low or high. Current is idd {base swing}, the
-# swing flowing while out is high; peaks adds {column time value} samples
-# to the constant vce columns. The comparator column ba_bb swings by swing
-# in ramps of the given length, crossing zero rise_delay before each rising
-# out edge at half of vddd and fall_delay before each falling one; with
-# polarity invert out rises on a falling ba_bb. Drop lists out edges (0 is
-# the first) whose comparator edge is left out.
-proc clock_data {args} {
-    set options [dict merge {
-        period 10e-9 duty 50 rise 50e-12 delay 1e-9 stop 200e-9 step 1e-9
-        vddd 3.3 vctrl 1.0 idd {1e-3 0} vce {vce_q1 0.8 vce_q2 0.9}
-        peaks {} until {} hold low
-        rise_delay 150e-12 fall_delay 150e-12 polarity invert swing 0.37
-        ramp 60e-12 drop {}
-    } $args]
-    dict with options {}
-    if {$until eq ""} {
-        set until $stop
-    }
-
-    # Corners of out
-    set high [expr {$period * $duty / 100.0}]
-    set corners {0.0 0.0}
-    for {set begin $delay} {$begin < $until && $begin + $high + $rise < $stop} \
-            {set begin [expr {$begin + $period}]} {
-        lappend corners $begin 0.0 [expr {$begin + $rise}] $vddd \
-            [expr {$begin + $high}] $vddd [expr {$begin + $high + $rise}] 0.0
-    }
-    if {$hold eq "high"} {
-        lappend corners [expr {max($until, [lindex $corners end-1])}] 0.0 \
-            [expr {max($until, [lindex $corners end-1]) + $rise}] $vddd
-    }
-    lappend corners $stop [lindex $corners end]
-
-    # Corners of ba_bb, level while out is low first
-    set low [expr {($polarity eq "invert" ? 0.5 : -0.5) * $swing}]
-    set level $low
-    set switches [list 0.0 $level]
-    set index -1
-    foreach {t1 v1 t2 v2} [lrange $corners 2 end-2] {
-        incr index
-        if {$index in $drop} {
-            continue
-        }
-        set edge [expr {$v2 > $v1 ? "rise" : "fall"}]
-        set crossing [expr {($t1 + $t2) / 2.0 - ($edge eq "rise" ? $rise_delay : $fall_delay)}]
-        # Move an edge that would start before the last corner (the hold
-        # edge of a clock stuck from time 0) just after it
-        set begin [expr {max($crossing - $ramp / 2.0, [lindex $switches end-1])}]
-        set level [expr {$edge eq "rise" ? -$low : $low}]
-        lappend switches $begin [lindex $switches end] [expr {$begin + $ramp}] $level
-    }
-    lappend switches [expr {max($stop, [lindex $switches end-1])}] $level
-
-    # Rows at every corner, peak and grid step
-    set times [lmap {time value} [concat $corners $switches] {set time}]
-    foreach peak $peaks {
-        lappend times [lindex $peak 1]
-    }
-    for {set time 0.0} {$time < $stop} {set time [expr {$time + $step}]} {
-        lappend times $time
-    }
-    set times [lsort -real -unique $times]
-    set out [pwl_values $corners $times]
-    set comparator [pwl_values $switches $times]
-
-    set names [list time out vctrl vddd idd {*}[dict keys $vce] ba_bb]
-    set rows {}
-    foreach time $times level $out difference $comparator {
-        set row [list $time $level $vctrl $vddd \
-            [expr {[lindex $idd 0] + [lindex $idd 1] * $level / $vddd}]]
-        dict for {name value} $vce {
-            foreach peak $peaks {
-                if {[lindex $peak 0] eq $name && [lindex $peak 1] == $time} {
-                    set value [lindex $peak 2]
-                }
-            }
-            lappend row $value
-        }
-        lappend row $difference
-        lappend rows $row
-    }
-    return [list $names $rows]
-}
-
-# Write names and rows as wrdata does
-proc write_wrdata {path names rows} {
-    set channel [open $path w]
-    puts $channel [join [lmap name $names {format " %-14s" $name}] ""]
-    foreach row $rows {
-        puts $channel [join [lmap value $row {format " %.8e" $value}] ""]
-    }
-    close $channel
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] lib_clock.tcl]
 
 proc clock_file {name args} {
     set folder [file join $::env(LEG_BUILD) measure data]
@@ -190,6 +72,59 @@ test measure-1.4 {swapped edges give 60 %, which the 1.3 comparison refuses} -bo
 test measure-1.5 {pulse source: 1 mA while high averages 0.4 mA} -body {
     close_to [dict get [measure::oscillation [pulse_data]] idd] 0.4e-3 0.4e-6
 } -result 1
+
+# Ideal stepped clock in ngspice
+
+# Run tests/cases/steps.sp once in its own folder and read what it wrote
+proc steps_pulse_data {} {
+    global steps_pulse_data measure_root
+    if {![info exists steps_pulse_data]} {
+        set folder [file join $::env(LEG_BUILD) measure steps]
+        file delete -force $folder
+        file mkdir $folder
+        file copy [file join $measure_root tests cases steps.sp] $folder
+        puts "measure: running ngspice in $folder"
+        exec sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b steps.sp >ngspice.log 2>&1} \
+            sh $folder
+        set steps_pulse_data [measure::read_wrdata [file join $folder steps.dat]]
+    }
+    return $steps_pulse_data
+}
+
+# Clock of each step as {f duty idd}, 7 periods skipped after the start
+# and 10 after the step, 5 measured; with swap, out is inverted first
+proc steps_pulse_clocks {{swap 0}} {
+    set data [steps_pulse_data]
+    if {$swap} {
+        dict set data columns out [lmap level [measure::column $data out] {expr {3.3 - $level}}]
+    }
+    set found {}
+    foreach span [measure::steps $data point] skip {7 10} {
+        set clock [measure::counted $data {*}$span $skip 5]
+        lappend found [list [dict get $clock f] [dict get $clock duty] [dict get $clock idd]]
+    }
+    return $found
+}
+
+test measure-1.6 {stepped pulse sources: 100 MHz then 200 MHz within 0.1 %} -body {
+    lassign [steps_pulse_clocks] slow fast
+    list [close_to [lindex $slow 0] 100e6 100e3] [close_to [lindex $fast 0] 200e6 200e3]
+} -result {1 1}
+
+test measure-1.7 {stepped pulse sources: duty 40 % then 60 % within 0.2 points} -body {
+    lassign [steps_pulse_clocks] slow fast
+    list [close_to [lindex $slow 1] 40.0 0.2] [close_to [lindex $fast 1] 60.0 0.2]
+} -result {1 1}
+
+test measure-1.8 {swapped edges give 60 % then 40 %, which 1.7 refuses} -body {
+    lassign [steps_pulse_clocks 1] slow fast
+    list [close_to [lindex $slow 1] 60.0 0.2] [close_to [lindex $fast 1] 40.0 0.2]
+} -result {1 1}
+
+test measure-1.9 {stepped pulse sources: 1 mA while high averages 0.4 mA, then 0.6 mA} -body {
+    lassign [steps_pulse_clocks] slow fast
+    list [close_to [lindex $slow 2] 0.4e-3 0.4e-6] [close_to [lindex $fast 2] 0.6e-3 0.6e-6]
+} -result {1 1}
 
 # Frequency and duty on synthetic clocks
 test measure-2.1 {60 MHz at 47.75 % duty} -body {
@@ -377,17 +312,18 @@ test measure-7.9 {time going back} -body {
 
 # Whole post script
 
-# Write tune_<k>.dat files into a fresh run folder; each case is a list
-# of clock_data options
-proc tune_folder {name cases} {
+# Write tune_0.dat, one stepped run, into a fresh run folder; each case
+# is a list of clock_data options of one point, 250 ns long unless it says
+# otherwise. Change, where given, takes and returns the names and rows.
+proc tune_folder {name cases {change {}}} {
     set folder [file join $::env(LEG_BUILD) measure $name]
     file delete -force $folder
     file mkdir $folder
-    set point 0
-    foreach options $cases {
-        write_wrdata [file join $folder tune_$point.dat] {*}[clock_data {*}$options]
-        incr point
+    set data [steps_data [lmap options $cases {dict merge {length 250e-9} $options}]]
+    if {$change ne ""} {
+        set data [apply [list data $change] $data]
     }
+    write_wrdata [file join $folder tune_0.dat] {*}$data
     return $folder
 }
 
@@ -446,12 +382,17 @@ test measure-8.1 {nine points: exactly the ten figures} -body {
     list $status [printed_figures $output] $errors
 } -result {0 {{vc_low_v = 0.2000} {vc_high_v = 1.8000} {f_low_mhz = 60.0000} {f_high_mhz = 140.0000} {nonlin_pct = 2.6578} {duty_min_pct = 47.7500} {duty_max_pct = 52.2500} {idd_max_ma = 1.30000} {vce_max_v = 1.3720} {buf_skew_ps = 20.00}} {}}
 
+# Point 0 skips 7 periods after power-up and every other point 6 after
+# its step, so the measured periods begin 8 and 7 periods after the first
+# rising edge (1.025 ns into the point, at 0 ns and 250 ns)
 test measure-8.2 {nine points: one progress line a point, none with =} -body {
     lassign [run_tune_post [tune_folder tune_good [tune_cases]]] status output errors
     set lines [split [string trimright $output] \n]
     list [llength [lsearch -all -glob $lines "tune: point * vctrl *"]] \
-        [llength [lsearch -all -glob [lrange $lines 0 end-10] *=*]]
-} -result {9 0}
+        [llength [lsearch -all -glob [lrange $lines 0 end-10] *=*]] \
+        [regexp -line {^tune: point 0 vctrl 0.2000 V f 60.0000 MHz duty 49.00 % idd 1.1000 mA periods 5 from 117.692 ns$} $output] \
+        [regexp -line {^tune: point 1 vctrl 0.4000 V f 70.0000 MHz duty 48.50 % idd 1.1100 mA periods 5 from 336.739 ns$} $output]
+} -result {9 0 1 1}
 
 test measure-8.3 {every point stuck high: f 0, duty 100 %, nonlinearity 1e3, no skew} -body {
     set cases [lmap k {0 1 2 3 4 5 6 7 8} {list until 0 hold high vctrl [expr {0.2 + 0.2 * $k}]}]
@@ -461,11 +402,13 @@ test measure-8.3 {every point stuck high: f 0, duty 100 %, nonlinearity 1e3, no 
         [regexp {point 8, so the buf delays are not measured} $output]
 } -result {0 {{f_low_mhz = 0.0000} {f_high_mhz = 0.0000} {nonlin_pct = 1000.0000} {duty_min_pct = 100.0000} {duty_max_pct = 100.0000}} 1 9 1}
 
+# The buffer delays are taken over the measured periods widened by a
+# quarter period, so six rising and five falling edges of out
 test measure-8.4 {buf delays of vc_high on an information line} -body {
     lassign [run_tune_post [tune_folder tune_good [tune_cases]]] status output errors
     regexp -line {^tune: buf at point 8, .*$} $output line
     set line
-} -result {tune: buf at point 8, rise delay 170.00 ps over 14 edges, fall delay 150.00 ps over 14 edges, out rises when ba - bb falls}
+} -result {tune: buf at point 8, rise delay 170.00 ps over 6 edges, fall delay 150.00 ps over 5 edges, out rises when ba - bb falls}
 
 # Skew at vc_high just past and just under 15 ps, which the post script
 # prints and does not judge
@@ -484,79 +427,171 @@ test measure-8.6 {skew of 14.9 ps, fall longer} -body {
     skew_case tune_skew_under 150e-12 164.9e-12
 } -result {0 {buf_skew_ps = 14.90}}
 
+# Point 3 stops after its measured periods: out stays high from 150 ns of
+# its 250 ns, more than two periods before the next step
+test measure-8.7 {point 3 stops high after its measured periods} -body {
+    set cases [tune_cases]
+    lset cases 3 [list {*}[lindex $cases 3] until 150e-9 hold high]
+    lassign [run_tune_post [tune_folder tune_late $cases]] status output errors
+    list $status [lrange [printed_figures $output] 5 6] \
+        [regexp -line {^tune: point 3 out is stuck high, out stops toggling at 9[0-9.]+ ns$} $output]
+} -result {0 {{duty_min_pct = 47.7500} {duty_max_pct = 100.0000}} 1}
+
+# A point whose out toggles a few times after its step and then holds low
+# is stopped, and the next point is measured as usual
+test measure-8.8 {point 5 toggles for 40 ns after its step, then holds low} -body {
+    set cases [tune_cases]
+    lset cases 5 [list {*}[lindex $cases 5] until 40e-9]
+    lassign [run_tune_post [tune_folder tune_dies $cases]] status output errors
+    list $status [regexp -line {^tune: point 5 .* f 0.0000 MHz duty 0.00 % .*$} $output] \
+        [regexp -line {^tune: point 6 .* f 120.0000 MHz duty 47.75 % .*$} $output]
+} -result {0 1 1}
+
+# Periods that fit a point. Point 0 needs 12 full periods and point 1 11.
+# At 60 MHz from 1.025 ns, rising edge 12 comes at 201.025 ns and its
+# pulse ends at 209.25 ns, so a point of 210 ns holds 12 full periods and
+# one of 209 ns 11. At 70 MHz, edge 11 at 158.17 ns ends its pulse at
+# 165.15 ns, so 166 ns hold 11 full periods and 165 ns 10.
+test measure-8.9 {point 0 holds exactly the 12 periods it needs} -body {
+    set cases [tune_cases]
+    lset cases 0 [list {*}[lindex $cases 0] length 210e-9]
+    lassign [run_tune_post [tune_folder tune_least $cases]] status output errors
+    list $status [lindex [printed_figures $output] 2]
+} -result {0 {f_low_mhz = 60.0000}}
+
+test measure-8.10 {point 1 holds exactly the 11 periods it needs} -body {
+    set cases [tune_cases]
+    lset cases 1 [list {*}[lindex $cases 1] length 166e-9]
+    lindex [run_tune_post [tune_folder tune_least_step $cases]] 0
+} -result 0
+
+# vctrl must hold still while a point is measured: a slope over point 2
+# (80 MHz) moves it by 0.9 mV and 1.1 mV over the 62.5 ns measured, and
+# the 1 ns samples around the window change that by under 0.02 mV
+test measure-8.11 {vctrl moves by 0.9 mV while point 2 is measured} -body {
+    lindex [run_tune_post [tune_folder tune_still [tune_cases] {
+        change_column $data vctrl {$t >= 500e-9 && $t < 750e-9 ? $v + 0.9e-3 * ($t - 500e-9) / 62.5e-9 : $v}
+    }]] 0
+} -result 0
+
 # Each broken folder must exit non-zero with no figure and say why
 proc broken_run {name change reason} {
+    set folder [tune_folder $name [tune_cases] $change]
+    lassign [run_tune_post $folder] status output errors
+    list [expr {$status != 0}] [printed_figures $output] [string match "tune_post: *$reason*" $errors]
+}
+
+# The same for a change of the folder after it is written
+proc broken_folder {name change reason} {
     set folder [tune_folder $name [tune_cases]]
     apply [list folder $change] $folder
     lassign [run_tune_post $folder] status output errors
     list [expr {$status != 0}] [printed_figures $output] [string match "tune_post: *$reason*" $errors]
 }
 
+test measure-8.12 {vctrl moves by 1.1 mV while point 2 is measured} -body {
+    broken_run tune_moving {
+        change_column $data vctrl {$t >= 500e-9 && $t < 750e-9 ? $v + 1.1e-3 * ($t - 500e-9) / 62.5e-9 : $v}
+    } {vctrl moves by 0.0011 V}
+} -result {1 {} 1}
+
 test measure-9.1 {no tune file at all} -body {
-    broken_run tune_none {
+    broken_folder tune_none {
         file delete {*}[glob -directory $folder tune_*.dat]
     } {no tune_*.dat}
 } -result {1 {} 1}
 
-test measure-9.2 {tune_4.dat missing} -body {
-    broken_run tune_gap {
-        file delete [file join $folder tune_4.dat]
-        write_wrdata [file join $folder tune_9.dat] {*}[clock_data]
-    } {tune_4.dat is missing}
+test measure-9.2 {a second run} -body {
+    broken_folder tune_second {
+        file copy [file join $folder tune_0.dat] [file join $folder tune_1.dat]
+    } {2 tune runs, the deck runs exactly 1}
 } -result {1 {} 1}
 
 test measure-9.3 {empty file} -body {
-    broken_run tune_empty {
-        close [open [file join $folder tune_3.dat] w]
-    } {tune_3.dat is empty}
+    broken_folder tune_empty {
+        close [open [file join $folder tune_0.dat] w]
+    } {tune_0.dat is empty}
 } -result {1 {} 1}
 
 test measure-9.4 {garbled line} -body {
-    broken_run tune_garbled {
-        set channel [open [file join $folder tune_5.dat] a]
-        puts $channel " 2.10000000e-07  3.3 1.0 3.3 1.0e-3 #garbled"
+    broken_folder tune_garbled {
+        set channel [open [file join $folder tune_0.dat] a]
+        puts $channel " 2.30000000e-06  8 3.3 1.0 3.3 1.0e-3 #garbled"
         close $channel
-    } {tune_5.dat:* does not parse}
+    } {tune_0.dat:* does not parse}
 } -result {1 {} 1}
 
 test measure-9.5 {missing vddd column} -body {
-    broken_run tune_column {
-        lassign [clock_data] names rows
-        write_wrdata [file join $folder tune_7.dat] [lreplace $names 3 3] \
-            [lmap row $rows {lreplace $row 3 3}]
-    } {tune_7.dat has no column vddd}
+    broken_run tune_column {drop_column $data vddd} {tune_0.dat has no column vddd}
 } -result {1 {} 1}
 
 test measure-9.6 {eight points} -body {
-    broken_run tune_eight {
-        file delete [file join $folder tune_8.dat]
-    } {8 tune points}
+    set folder [tune_folder tune_eight [lrange [tune_cases] 0 7]]
+    lassign [run_tune_post $folder] status output errors
+    list [expr {$status != 0}] [printed_figures $output] \
+        [string match "tune_post: 8 tune points, at least 9*" $errors]
 } -result {1 {} 1}
 
-test measure-9.7 {too few periods at one point} -body {
-    broken_run tune_short {
-        write_wrdata [file join $folder tune_0.dat] {*}[clock_data period 25e-9 vctrl 0.2]
-    } {only 3 full periods}
+test measure-9.7 {point 0 holds 11 periods, one short} -body {
+    set cases [tune_cases]
+    lset cases 0 [list {*}[lindex $cases 0] length 209e-9]
+    set folder [tune_folder tune_short_start $cases]
+    lassign [run_tune_post $folder] status output errors
+    list [expr {$status != 0}] [printed_figures $output] \
+        [string match "tune_post: *only 11 full periods follow the step at 0 ns, 7 to settle and 5*" $errors]
+} -result {1 {} 1}
+
+test measure-9.16 {point 1 holds 10 periods, one short} -body {
+    set cases [tune_cases]
+    lset cases 1 [list {*}[lindex $cases 1] length 165e-9]
+    set folder [tune_folder tune_short $cases]
+    lassign [run_tune_post $folder] status output errors
+    list [expr {$status != 0}] [printed_figures $output] \
+        [string match "tune_post: *only 10 full periods follow the step at 250 ns, 6 to settle and 5*" $errors]
 } -result {1 {} 1}
 
 test measure-9.8 {unequal spacing of vctrl} -body {
-    broken_run tune_spacing {
-        write_wrdata [file join $folder tune_3.dat] {*}[clock_data vctrl 0.9]
-    } {point 3: vctrl 0.9000 V}
+    set cases [tune_cases]
+    lset cases 3 [list {*}[lindex $cases 3] vctrl 0.9]
+    set folder [tune_folder tune_spacing $cases]
+    lassign [run_tune_post $folder] status output errors
+    list [expr {$status != 0}] [printed_figures $output] \
+        [string match "tune_post: point 3: vctrl 0.9000 V*" $errors]
 } -result {1 {} 1}
 
-test measure-9.9 {no ba_bb column at vc_high} -body {
-    broken_run tune_comparator {
-        lassign [clock_data vctrl 1.8] names rows
-        write_wrdata [file join $folder tune_8.dat] [lrange $names 0 end-1] \
-            [lmap row $rows {lrange $row 0 end-1}]
-    } {tune_8.dat has no column ba_bb}
+test measure-9.9 {no ba_bb column} -body {
+    broken_run tune_comparator {drop_column $data ba_bb} {tune_0.dat has no column ba_bb}
 } -result {1 {} 1}
 
 test measure-9.10 {comparator edge missing at vc_high} -body {
-    broken_run tune_pairing {
-        write_wrdata [file join $folder tune_8.dat] {*}[clock_data vctrl 1.8 drop 27]
-    } {tune_8.dat: out * after ba_bb *}
+    set cases [tune_cases]
+    lset cases 8 [list {*}[lindex $cases 8] drop 12]
+    set folder [tune_folder tune_pairing $cases]
+    lassign [run_tune_post $folder] status output errors
+    list [expr {$status != 0}] [printed_figures $output] \
+        [string match "tune_post: *tune_0.dat: out * after ba_bb *" $errors]
+} -result {1 {} 1}
+
+test measure-9.11 {no point column} -body {
+    broken_run tune_no_point {drop_column $data point} {tune_0.dat has no column point}
+} -result {1 {} 1}
+
+test measure-9.12 {the point count jumps from 4 to 6} -body {
+    broken_run tune_jump {change_column $data point {$v >= 5 ? $v + 1 : $v}} {point does not hold at 5}
+} -result {1 {} 1}
+
+test measure-9.13 {the point count falls back to 7 at the end} -body {
+    broken_run tune_falls {change_column $data point {$t > 2.2e-6 ? 7 : $v}} {point falls at 2201 ns}
+} -result {1 {} 1}
+
+test measure-9.14 {the point count starts at 1} -body {
+    broken_run tune_from_one {change_column $data point {$v + 1}} {point starts at 1, not at 0}
+} -result {1 {} 1}
+
+test measure-9.15 {a step that takes 3 ns} -body {
+    broken_run tune_slow_step {
+        change_column $data point {$v == 4 && $t < 1003e-9 ? 3 + max(0.0, $t - 1000e-9) / 3e-9 : $v}
+    } {point takes 2.994 ns to go from 3 to 4, more than 2 ns}
 } -result {1 {} 1}
 
 # Numbered waveform files. Each case writes empty files of the given names
