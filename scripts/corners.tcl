@@ -115,8 +115,12 @@ proc corners::main {argv} {
         set summary [summary $name [points $folder $name]]
         if {$controls eq ""} {
             set controls [dict get $summary controls]
-        } elseif {$controls ne [dict get $summary controls]} {
-            error "$name is run at other control voltages than [lindex $names 0]"
+        }
+        foreach control [dict get $summary controls] first $controls {
+            if {abs($control - $first) > 1e-3} {
+                error "$name is run at other control voltages than [lindex $names 0]\
+                    ($control V against $first V)"
+            }
         }
         set cells [list $name]
         foreach key {process hbt res cap temp vdd} {

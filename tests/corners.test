@@ -168,6 +168,26 @@ test corners-3.5 {a point off the equal spacing} -body {
     corners_broken spacing {typ} {{typ 4 vctrl_v 0.8300}} {typ: point 4 at 0.8300 V}
 } -result {1 0 1}
 
+# Means of vctrl that round apart in the fourth place still match
+test corners-3.8 {1.3062 V at one corner, 1.3063 V at another} -body {
+    set folder [corners_folder rounding {typ fast} {{fast 11 vctrl_v 1.3062}}]
+    lindex [corners_run $folder {typ fast}] 0
+} -result 0
+
+test corners-3.9 {a corner run 50 mV higher} -body {
+    set folder [corners_folder shifted {typ fast}]
+    foreach path [glob [file join $folder fast spec point * post.log]] {
+        set text [read_text $path]
+        regexp {vctrl_v = (\S+)} $text -> control
+        set channel [open $path w]
+        puts -nonewline $channel [string map [list "vctrl_v = $control" \
+            "vctrl_v = [format %.4f [expr {$control + 0.05}]]"] $text]
+        close $channel
+    }
+    lassign [corners_run $folder {typ fast}] status output errors
+    list $status [string match "corners: fast is run at other control voltages than typ (0.6000 V against 0.5500 V)*" $errors]
+} -result {1 1}
+
 test corners-3.6 {a corner that no configuration holds} -body {
     corners_broken unknown {nokit} {} {nokit is not a corner of}
 } -result {1 0 1}

@@ -133,19 +133,25 @@ The LU.b script is stricter than the kit's deck on one point. The deck flags an 
 
 The benches are ngspice decks in benches/ with a `.control` script, run by `signoff` on the vco netlist at each locked corner, and tclsh post scripts that turn their waveforms into figures.
 
-| bench | runs | prints |
-|---|---|---|
-| tune | nine control voltages from 0.55 V to 1.65 V, 400 ns each from power-up, the second half measured | vc_low_v, vc_high_v, f_low_mhz, f_high_mhz, nonlin_pct, duty_min_pct, duty_max_pct, idd_max_ma, vce_max_v, and buf_skew_ps at vc_high (the difference of the mean delays from the zero crossing of `ba − bb` to the rising and to the falling edges of `out`) |
-| push | vc_mid (1.1 V) with both supplies at 3.0, 3.3 and 3.6 V | f at each supply, pushing_pct_per_v, vce_max_v |
-| drift | vc_mid at -40, 0, 27, 85 and 125 C | f and the Vbe of an npn13G2 diode at each temperature, ppm_per_c, vce_max_v; fails when the Vbe does not fall by 0.9 to 1.6 mV/K, which shows that each temperature took effect |
-| window | vc_low and vc_high, each at -40, 27 and 125 C | the two thresholds at the capacitor, the window, the swing of `sb` and their ratio, the ripple of `vlevt`, `vlev1` and `gd`, the swing of the dump node and the loop delay td |
-| startup | both supplies ramped from 0 V in 1 us with vctrl at vc_low, 1.6 us in all | cycles (full-swing cycles of `out` from 1.1 us to 1.6 us), vce_max_v over the whole run |
-| mc | vc_low and vc_high in each mismatch sample | f_low_mhz, f_high_mhz, duty_min_pct, duty_max_pct, vce_max_v |
-| loop | the converter alone at vc_low and vc_high, with the capacitor node and the tail held at their levels, ac from 1 kHz to 10 GHz | phase margin, unity-gain frequency and gain at 1 kHz at each end, and the least phase margin |
-| oppoint | `make oppoint`, at typ, fast and slow and both ends of the range | node voltages, saturation margins, overdrive of the Ic mirrors and V_CE tables in build/oppoint/tables.md |
-| crossings | `make crossings`, tune and startup at four crossings of the corners through signoff/crossings.toml, outside CI | a table of the rows at each crossing in build/crossings/table.md |
+The benches that `signoff run` runs are short forms. Tune, mc and push each run one transient from power-up and step their control voltage or supply inside it, and a node `point` of the deck counts the steps. Each point is measured by a count of periods, never by a time: a fixed number of full periods after power-up or after its step is left to settle, and the next ones are measured (f, duty and the supply current over whole periods). A point whose output stops prints f = 0 and the duty of the level where it stuck; a point that still toggles but holds too few periods stops the post script, because the step is then too short to decide.
 
-`signoff run` runs the benches that a row of the specification uses (tune, push, drift, startup and mc); window and loop have no row, so they run only with `signoff sim`. To run one bench at one corner on the schematic, type `signoff sim signoff/vco.toml tune --schematic --corner typ`. Every bench takes its V_CE columns from benches/vce.inc, one `let` line for each npn13G2 device, read into the deck's `.control` script with `.include $ROOT/benches/vce.inc`. benches/charge_time.tcl holds the first-order period calculation, and benches/ideal.sp the ideal-element deck that its test compares against. The design and its figures are described in doc/design.md.
+| bench | runs | settles, then measures (full periods) | prints |
+|---|---|---|---|
+| tune | nine control voltages from 0.55 V to 1.65 V in one transient of 2.235 us | 7 after power-up or 6 after a step, then 5 | vc_low_v, vc_high_v, f_low_mhz, f_high_mhz, nonlin_pct, duty_min_pct, duty_max_pct, idd_max_ma, vce_max_v over the whole run, and buf_skew_ps at vc_high (the difference of the mean delays from the zero crossing of `ba − bb` to the rising and to the falling edges of `out`) |
+| push | vc_mid (1.1 V) with both supplies at 3.0 V, then stepped in 20 ns to 3.3 V and 3.6 V, 940 ns in all | 7 after power-up or 10 after a step, then 8 | f at each supply, pushing_pct_per_v, vce_max_v |
+| drift | vc_mid at -40, 0, 27, 85 and 125 C, each 350 ns from power-up | 7, then 5 | f and the Vbe of an npn13G2 diode at each temperature, ppm_per_c, vce_max_v; fails when the Vbe does not fall by 0.9 to 1.6 mV/K, which shows that each temperature took effect |
+| mc | vc_low, then vc_high, in one transient of 595 ns a mismatch sample | 7 after power-up or 10 after the step, then 5 | f_low_mhz, f_high_mhz, duty_min_pct, duty_max_pct, vce_max_v |
+| startup | both supplies ramped from 0 V in 1 us with vctrl at vc_low, 1.6 us in all | | cycles (full-swing cycles of `out` from 1.1 us to 1.6 us), vce_max_v over the whole run |
+| window | vc_low and vc_high, each at -40, 27 and 125 C | | the two thresholds at the capacitor, the window, the swing of `sb` and their ratio, the ripple of `vlevt`, `vlev1` and `gd`, the swing of the dump node and the loop delay td |
+| loop | the converter alone at vc_low and vc_high, with the capacitor node and the tail held at their levels, ac from 1 kHz to 10 GHz | | phase margin, unity-gain frequency and gain at 1 kHz at each end, and the least phase margin |
+| point | one control voltage (`vcin`, 1.1 V unless set) from power-up, 800 ns at a 25 ps step ceiling: the long form of the others | 16, then 8 | vctrl_v, f_mhz, duty_pct, idd_ma, vce_max_v |
+| oppoint | `make oppoint`, at typ, fast and slow and both ends of the range | | node voltages, saturation margins, overdrive of the Ic mirrors and V_CE tables in build/oppoint/tables.md |
+| crossings | `make crossings`, tune and startup at four crossings of the corners through signoff/crossings.toml, outside CI | | a table of the rows at each crossing in build/crossings/table.md |
+| corners | `make corners` (JOBS corners at a time, 2 unless set), the point bench at 17 control voltages from 0.55 V to 1.65 V at typ, fast, slow and the MOS cross corners sf and fs with the passives at both extremes (signoff/corners.toml), outside CI | | a table of the tune figures at each corner and of f at each point in build/corners/table.md |
+
+The mc deck is sized for the typical corner, where `signoff run` runs its samples. At fast or slow, give it more time with `--at stretch=1.25`, which lengthens both of its points by a quarter.
+
+`signoff run` runs the benches that a row of the specification uses (tune, push, drift, startup and mc); window, loop and point have no row, so they run only with `signoff sim`. To run one bench at one corner on the schematic, type `signoff sim signoff/vco.toml tune --schematic --corner typ`, and to run the long form at some control voltages, `signoff sim signoff/vco.toml point --schematic --corner slow --at vcin=0.55,1.65`. Every bench takes its V_CE columns from benches/vce.inc, one `let` line for each npn13G2 device, read into the deck's `.control` script with `.include $ROOT/benches/vce.inc`. benches/charge_time.tcl holds the first-order period calculation, and benches/ideal.sp the ideal-element deck that its test compares against. The design and its figures are described in doc/design.md.
 
 ## Sign-off
 
@@ -158,8 +164,8 @@ signoff/vco.toml includes the locked specification and lists every primitive cel
 | leg/ | the Tcl package, one file a command, shared option parsing and view writers, and the KLayout PCell script |
 | blocks/vco/ | vco.tcl, the leg:: calls of the block, and vco.spice, the schematic, written directly as SPICE (bias, cmp, buf, m_outc and the top level) |
 | benches/ | ngspice decks and their tclsh post scripts |
-| scripts/ | oppoint.sh, which runs the operating-point bench at every corner, and crossings.tcl, which tabulates the crossing runs |
+| scripts/ | oppoint.sh, which runs the operating-point bench at every corner, crossings.tcl, which tabulates the crossing runs, and corners.tcl, which tabulates the runs of `make corners` |
 | checks/ | the project's own layout checks (ring, supply, LU.b, wide-metal spacing) |
 | tests/ | tcltest files; tests/cases/ holds inputs that the project writes, tests/faults/ the planted faults |
-| signoff/ | vco.toml, crossings.toml (vco.toml with the crossing corners), the locked vco.limits.toml, and pending |
+| signoff/ | vco.toml, crossings.toml (vco.toml with the crossing corners), corners.toml (vco.toml with the MOS cross corners), the locked vco.limits.toml, and pending |
 | doc/ | design.md, the design notes, and design_review.rst, the design review of the VCO plan |
