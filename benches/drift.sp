@@ -20,6 +20,8 @@ let point = 0
 foreach celsius -40 0 27 85 125
   reset
   option temp=$celsius
+  * Solve with KLU, as the tune bench does
+  option klu
   tran 60p 350n
   let idd = -i(vdda) - i(vddd)
   .include $ROOT/benches/vce.inc

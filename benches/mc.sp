@@ -22,6 +22,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Run both points. The mismatch of the sample holds for the whole run.
+* Solve with KLU, as the tune bench does
+option klu
 run
 
 * Write the waveforms

@@ -25,6 +25,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Run the three supplies
+* Solve with KLU, as the tune bench does
+option klu
 tran 60p 940n
 
 * Write the waveforms

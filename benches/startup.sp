@@ -12,6 +12,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Ramp the supplies and run 600 ns past the top
+* Solve with KLU, as the tune bench does
+option klu
 tran 60p 1.6u
 .include $ROOT/benches/vce.inc
 let out = v(out)

@@ -27,9 +27,12 @@ set wr_singlescale
 set wr_vecnames
 
 * Run every point. The 60 ps step ceiling, shared by the benches that
-* signoff runs, keeps CI inside its hour; against 25 ps it reads f 0.10 %
-* high and the buf skew 0.5 ps low at typ and vc_high. At 75 ps three
-* points at fast stopped with a timestep too small in the npn13G2 models.
+* signoff runs, keeps CI inside its hour; against 25 ps it reads f up to
+* 0.10 % high at typ and slow and 0.4 % to 0.6 % low at fast. At 100 ps
+* and 120 ps the npn13G2 models stop the run with a timestep too small.
+* The KLU solver gives the figures of the default one to 0.03 % in f and
+* 0.03 points in duty, 5 % to 15 % faster.
+option klu
 tran 60p 2235n
 
 * Write the waveforms

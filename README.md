@@ -133,7 +133,7 @@ The LU.b script is stricter than the kit's deck on one point. The deck flags an 
 
 The benches are ngspice decks in benches/ with a `.control` script, run by `signoff` on the vco netlist at each locked corner, and tclsh post scripts that turn their waveforms into figures.
 
-The benches that `signoff run` runs are short forms. Tune, mc and push each run one transient from power-up and step their control voltage or supply inside it, and a node `point` of the deck counts the steps. Each point is measured by a count of periods, never by a time: a fixed number of full periods after power-up or after its step is left to settle, and the next ones are measured (f, duty and the supply current over whole periods). A point whose output stops prints f = 0 and the duty of the level where it stuck; a point that still toggles but holds too few periods stops the post script, because the step is then too short to decide.
+The benches that `signoff run` runs are short forms. Tune, mc and push each run one transient from power-up and step their control voltage or supply inside it, and a node `point` of the deck counts the steps. Each point is measured by a count of periods, never by a time: a fixed number of full periods after power-up or after its step is left to settle, and the next ones are measured (f, duty and the supply current over whole periods). Every bench that `signoff run` runs solves with KLU (`option klu`), which gives the figures of the default solver in less time. A point whose output stops prints f = 0 and the duty of the level where it stuck; a point that still toggles but holds too few periods stops the post script, because the step is then too short to decide.
 
 | bench | runs | settles, then measures (full periods) | prints |
 |---|---|---|---|

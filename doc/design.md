@@ -1,15 +1,16 @@
 # VCO design notes
 
-This page records the schematic of `vco` as it stands in blocks/vco/vco.spice, the figures it gives at the three locked corners and at the four crossings, and the points where it still misses the specification or the targets of the plan. It covers the second step of the core's rework (the architecture, section Order of work, item 3): the converter and the current density of decisions 8 and 9, a balanced `buf`, the startup, mc and loop benches, the crossing study and the two spec faults. The reference, the window and the start-up clamp of the first step are kept, with new sizes.
+This page records the schematic of `vco` as it stands in blocks/vco/vco.spice, the figures it gives at the three locked corners, at the four crossings and at the MOS cross corners, and the points where it still misses the specification or the targets of the plan. It covers the second step of the core's rework (the architecture, section Order of work, item 3): the converter and the current density of decisions 8 and 9, a balanced `buf`, the startup, mc and loop benches, the crossing study and the two spec faults. The reference, the window and the start-up clamp of the first step are kept, with new sizes. It also covers the short forms of the benches that CI runs and their long forms (section Short and long forms of the benches).
 
 Every figure below comes from the schematic, not from an extracted layout, because `vco` is not laid out yet. The design was last changed in commit 02b1841; the later commits changed the benches. The figures were made with these commands:
 
 | figures | command | output |
 |---|---|---|
-| tune, push, drift, startup, mc, faults | `signoff run signoff/vco.toml -j 6` on a clean clone of commit aefd40e | build/signoff/vco/spec/BENCH/CORNER/post.log, build/signoff/vco/report.json |
+| tune, push, drift, startup, mc, faults | `signoff run signoff/vco.toml --only spec,faults -j 4` on a clean clone of commit cf939ee | build/signoff/vco/spec/BENCH/CORNER/post.log, build/signoff/vco/report.json |
+| long forms, MOS cross corners | `make corners JOBS=7` at commit 23f809d (table written by scripts/corners.tcl of commit cf939ee), and `signoff sim signoff/vco.toml point --schematic` with the options named in section Short and long forms of the benches, at commit cf939ee | build/corners/table.md, post.log of each run folder |
 | window, loop | `signoff sim signoff/vco.toml BENCH --schematic --corner CORNER` at commit 02b1841 | post.log of the run folder |
 | buf skew at 3.0 V and 3.6 V | `signoff sim signoff/vco.toml tune --schematic --corner typ --at vdd=3.0` (and 3.6) at commit aefd40e | post.log of the run folder |
-| crossings | `make crossings` at commit aefd40e (the working tree differed only in signoff/pending and the documents) | build/crossings/table.md |
+| crossings | `make crossings` at commit cf939ee (the working tree differed only in doc/design.md) | build/crossings/table.md |
 | operating point, headroom | `sh scripts/oppoint.sh` at commit 02b1841 (the body of `make oppoint`, run without rebuilding the cells while other runs read them) | build/oppoint/tables.md |
 
 ## Circuit
@@ -121,43 +122,45 @@ The least margin is 62.5°, at fast and vc_high, where Ic and the gm of the pair
 
 ## Results of the tune bench
 
-`signoff run signoff/vco.toml -j 6` at commit aefd40e, rows held to the schematic at every corner:
+`signoff run signoff/vco.toml --only spec,faults -j 4` on a clean clone of commit cf939ee, rows held to the schematic at every corner:
 
 | figure | limit | typ | fast | slow |
 |---|---|---|---|---|
 | vc_low_v | at least 0.2 V | 0.55 | 0.55 | 0.55 |
 | vc_high_v | at most 1.8 V | 1.65 | 1.65 | 1.65 |
-| f_low_mhz | at most 80 | 59.4 | 76.7 | 49.2 |
-| f_high_mhz | at least 120 | 160.8 | 208.4 | 128.0 |
-| nonlin_pct | at most 3 | 2.18 | 2.22 | 2.65 |
-| duty_min_pct | at least 47 | 49.53 | 49.50 | 48.87 |
-| duty_max_pct | at most 53 | 49.87 | 49.79 | 49.51 |
-| idd_max_ma | at most 1.5 | 1.259 | 1.466 | 1.070 |
+| f_low_mhz | at most 80 | 59.5 | 76.6 | 49.6 |
+| f_high_mhz | at least 120 | 160.7 | 208.4 | 129.1 |
+| nonlin_pct | at most 3 | 2.17 | 2.23 | 2.37 |
+| duty_min_pct | at least 47 | 49.54 | 49.47 | 49.34 |
+| duty_max_pct | at most 53 | 49.89 | 49.77 | 50.04 |
+| idd_max_ma | at most 1.5 | 1.259 | 1.465 | 1.073 |
 | vce_max_v | at most 1.5 | 1.342 | 1.396 | 1.209 |
-| buf_skew_ps | (no row; 15 ps in the plan) | 15.5 | 13.6 | 20.9 |
+| buf_skew_ps | (no row; 15 ps in the plan) | 15.3 | 13.8 | 20.7 |
 
 Frequency in MHz at each control voltage:
 
 | vctrl (V) | 0.55 | 0.6875 | 0.825 | 0.9625 | 1.1 | 1.238 | 1.375 | 1.512 | 1.65 |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 59.4 | 73.1 | 86.5 | 99.5 | 112.3 | 124.8 | 137.0 | 149.0 | 160.8 |
-| fast | 76.7 | 94.5 | 111.8 | 128.8 | 145.5 | 161.6 | 177.5 | 193.2 | 208.4 |
-| slow | 49.2 | 60.1 | 70.6 | 80.8 | 91.1 | 100.8 | 110.3 | 119.0 | 128.0 |
+| typ | 59.5 | 73.1 | 86.5 | 99.5 | 112.3 | 124.7 | 137.0 | 149.0 | 160.7 |
+| fast | 76.6 | 94.4 | 111.8 | 128.8 | 145.4 | 161.6 | 177.6 | 193.1 | 208.4 |
+| slow | 49.6 | 60.5 | 71.0 | 81.3 | 91.3 | 101.0 | 110.5 | 119.9 | 129.1 |
 
 Duty in % at each control voltage:
 
 | duty (%) | 0.55 | 0.6875 | 0.825 | 0.9625 | 1.1 | 1.238 | 1.375 | 1.512 | 1.65 |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 49.87 | 49.80 | 49.73 | 49.70 | 49.62 | 49.63 | 49.60 | 49.57 | 49.53 |
-| fast | 49.79 | 49.74 | 49.66 | 49.62 | 49.60 | 49.57 | 49.56 | 49.54 | 49.50 |
-| slow | 49.51 | 49.42 | 49.36 | 49.33 | 49.48 | 49.41 | 49.33 | 48.99 | 48.87 |
+| typ | 49.89 | 49.80 | 49.74 | 49.69 | 49.62 | 49.62 | 49.59 | 49.56 | 49.54 |
+| fast | 49.77 | 49.74 | 49.65 | 49.58 | 49.60 | 49.62 | 49.47 | 49.55 | 49.47 |
+| slow | 50.04 | 49.89 | 49.77 | 49.70 | 49.64 | 49.55 | 49.49 | 49.41 | 49.34 |
 
-Every tune row is met at the three corners. The span f_high/f_low is 2.7 at typ and fast and 2.6 at slow; Ic itself spans exactly 3.00 (section Operating point), and the rest is the fixed 4·td of the period, which also bends the curve at its top: the linearity is 2.2 % to 2.65 % against the issue's target of 1.5 %. f_low at fast (76.7 MHz) and f_high at slow (128.0 MHz) keep 3.3 MHz and 8.0 MHz of margin, short of the plan's targets of 70 MHz and 130 MHz. The supply current at fast and vc_high is 1.466 mA, under the row's 1.5 mA and over the plan's 1.15 mA.
+Every tune row is met at the three corners. The span f_high/f_low is 2.7 at typ and fast and 2.6 at slow; Ic itself spans exactly 3.00 (section Operating point), and the rest is the fixed 4·td of the period, which also bends the curve at its top: the linearity is 2.2 % to 2.4 % against the issue's target of 1.5 %. f_low at fast (76.6 MHz) and f_high at slow (129.1 MHz) keep 3.4 MHz and 9.1 MHz of margin, short of the plan's targets of 70 MHz and 130 MHz. The supply current at fast and vc_high is 1.465 mA, under the row's 1.5 mA and over the plan's 1.15 mA.
+
+At slow these figures differ from those of the earlier per-point form (commit aefd40e: f_low 49.2 MHz, f_high 128.0 MHz, linearity 2.65 %, duty 48.87 % to 49.51 %), because that form measured from 200 ns, and at slow the oscillator gives its first full period only at about 212 ns after a 1 ns supply ramp, so its first periods were still settling. The short form counts its periods from the first edge (section Short and long forms of the benches), and the long form agrees with it there. The 60 ps step ceiling reads f low at fast (same section), so the true f_low at fast is about 0.5 % above the 76.6 MHz printed.
 
 Two hand calculations check these figures at typ and vc_high:
 
-- Period. The charge-time calculation (benches/charge_time.tcl, `chargetime::timing -c 5.223e-12 -charge 138.44e-6 -discharge 138.44e-6 -window 0.0788 -delay 0`, with K·Ic = 4 × 34.61 uA and the window of the window bench at 27 C, which holds the overshoot) gives 168.2 MHz; the tune bench measures 160.8 MHz. The 4.4 % gap is what about 0.25 pF on `ctim` beside `c_tim` would give; the device capacitance and the error of the mirror ratios are not separated.
-- Span. f rises from 59.4 MHz to 160.8 MHz, 2.71 times, for an Ic span of 3.00. With T = a/Ic + 4·td and td = 224 ps (window bench, typ, 27 C, vc_low) and 215 ps (vc_high), 4·td is 0.90 ns and 0.86 ns, so the calculated ratio is (16.83 − 0.90)/3 + 0.86 = 6.17 ns against 6.22 ns measured at vc_high.
+- Period. The charge-time calculation (benches/charge_time.tcl, `chargetime::timing -c 5.223e-12 -charge 138.44e-6 -discharge 138.44e-6 -window 0.0788 -delay 0`, with K·Ic = 4 × 34.61 uA and the window of the window bench at 27 C, which holds the overshoot) gives 168.2 MHz; the tune bench measures 160.7 MHz. The 4.4 % gap is what about 0.25 pF on `ctim` beside `c_tim` would give; the device capacitance and the error of the mirror ratios are not separated.
+- Span. f rises from 59.5 MHz to 160.7 MHz, 2.70 times, for an Ic span of 3.00. With T = a/Ic + 4·td and td = 224 ps (window bench, typ, 27 C, vc_low) and 215 ps (vc_high), 4·td is 0.90 ns and 0.86 ns, so the calculated ratio is (16.83 − 0.90)/3 + 0.86 = 6.17 ns against 6.22 ns measured at vc_high.
 
 ### Buffer skew
 
@@ -165,13 +168,13 @@ The tune bench prints buf_skew_ps at vc_high, the difference of the mean delays 
 
 | run | rise delay (ps) | fall delay (ps) | skew (ps) |
 |---|---|---|---|
-| typ | 1207.0 | 1191.4 | 15.5 |
-| fast | 1042.9 | 1029.3 | 13.6 |
-| slow | 1501.5 | 1480.6 | 20.9 |
+| typ | 1206.95 | 1191.69 | 15.26 |
+| fast | 1042.12 | 1028.28 | 13.84 |
+| slow | 1501.17 | 1480.43 | 20.74 |
 | typ at 3.0 V | | | 17.6 |
 | typ at 3.6 V | | | 18.5 |
 
-The 3.0 V and 3.6 V runs are `signoff sim signoff/vco.toml tune --schematic --corner typ --at vdd=3.0` (and 3.6) at commit aefd40e. The plan's 15 ps is met only at fast. The rise is later than the fall in every run, by an amount that hardly moves with the supply, so what is left is an imbalance between the two sides of the stage rather than a supply effect. At 160.8 MHz, 15.5 ps is 0.25 duty points. The tail XNT keeps 139 mV of margin at slow (headroom tables). The skew measurement is checked against an ideal deck, tests/cases/skew30.sp, whose pulse sources put 30 ps between the two edges in both orders (tests/measure.test).
+The short form takes the delays over the 5 measured periods of vc_high, widened by a quarter period, so over 6 rising and 5 falling edges. The 3.0 V and 3.6 V runs are `signoff sim signoff/vco.toml tune --schematic --corner typ --at vdd=3.0` (and 3.6) at commit aefd40e, with the earlier per-point form, and were not run again. The plan's 15 ps is met only at fast. The rise is later than the fall in every run, by an amount that hardly moves with the supply, so what is left is an imbalance between the two sides of the stage rather than a supply effect. At 160.7 MHz, 15.3 ps is 0.25 duty points. The tail XNT keeps 139 mV of margin at slow (headroom tables). The skew measurement is checked against an ideal deck, tests/cases/skew30.sp, whose pulse sources put 30 ps between the two edges in both orders (tests/measure.test).
 
 ## Crossings
 
@@ -180,31 +183,31 @@ The 3.0 V and 3.6 V runs are `signoff sim signoff/vco.toml tune --schematic --co
 | crossing | process | hbt | res | cap | temp (C) | vdd (V) | tune.f_low_mhz | tune.f_high_mhz | tune.nonlin_pct | tune.duty_min_pct | tune.duty_max_pct | tune.idd_max_ma | tune.vce_max_v | startup.cycles | startup.vce_max_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | limit | | | | | | | at most 80 | at least 120 | at most 3 | at least 47 | at most 53 | at most 1.5 | at most 1.5 | at least 5 | at most 1.5 |
-| slow_cold | ss | wcs | wcs | wcs | -40 | 3.0 | 52.0849 | 142.4694 | 2.1175 | 49.4361 | 49.5667 | 1.13224 | 1.4872 | 25 | 1.3600 |
-| fast_hot | ff | bcs | bcs | bcs | 125 | 3.0 | 71.9486 | 187.3892 | 2.3456 | 49.3592 | 49.9486 | 1.33106 | 1.1313 | 36 | 1.1396 |
-| fast_dev_slow_rc | ff | bcs | wcs | wcs | 27 | 3.3 | 49.9296 | 136.5023 | 1.9656 | 49.6382 | 49.9539 | 1.15706 | 1.3006 | 25 | 1.2275 |
-| slow_dev_fast_rc | ss | wcs | bcs | bcs | 27 | 3.3 | 71.9017 | 191.9940 | 2.3596 | 49.4601 | 49.8325 | 1.38790 | 1.3694 | 36 | 1.3464 |
+| slow_cold | ss | wcs | wcs | wcs | -40 | 3.0 | 52.1403 | 142.4520 | 2.0779 | 49.4316 | 49.6262 | 1.13219 | 1.4872 | 25 | 1.3600 |
+| fast_hot | ff | bcs | bcs | bcs | 125 | 3.0 | 71.9551 | 187.2023 | 2.3246 | 49.3412 | 49.9539 | 1.33029 | 1.1313 | 36 | 1.1396 |
+| fast_dev_slow_rc | ff | bcs | wcs | wcs | 27 | 3.3 | 49.9428 | 136.4793 | 1.9723 | 49.6346 | 49.9565 | 1.15705 | 1.3006 | 25 | 1.2275 |
+| slow_dev_fast_rc | ss | wcs | bcs | bcs | 27 | 3.3 | 71.9003 | 191.9607 | 2.3587 | 49.4212 | 49.8305 | 1.38776 | 1.3694 | 36 | 1.3464 |
 
 A figure in bold misses the limit of the specification.
-Commit aefd40e + changes. Each run is `signoff sim signoff/crossings.toml BENCH --schematic --corner CROSSING --out build/crossings/BENCH_CROSSING`, started by `make crossings`.
+Commit cf939ee + changes. Each run is `signoff sim signoff/crossings.toml BENCH --schematic --corner CROSSING --out build/crossings/BENCH_CROSSING`, started by `make crossings`. The working tree differed from the commit in doc/design.md only.
 
-Every row is met at the four crossings: f_low is at most 71.9 MHz (fast and hot at 3.0 V, where the review's runs of the first schematic gave 89.1 MHz) and f_high at least 136 MHz. The greatest V_CE of the tune bench at slow and cold, 1.487 V, is 13 mV under the row's 1.5 V; it is the comparator's input device XP1A about 54 ns after power-up, as in the drift bench at slow and −40 C.
+Every row is met at the four crossings: f_low is at most 72.0 MHz (fast and hot at 3.0 V, where the review's runs of the first schematic gave 89.1 MHz) and f_high at least 136 MHz. The runs use the stepped tune bench with the default solver. The greatest V_CE of the tune bench at slow and cold, 1.487 V, is 13 mV under the row's 1.5 V; it is the comparator's input device XP1A about 54 ns after power-up, as in the drift bench at slow and −40 C.
 
 ## Mismatch
 
-`signoff run` runs the mc bench in 40 samples at typ, sample k with seed k, and each sample runs vc_low and vc_high (benches/mc.sp). At commit aefd40e:
+`signoff run` runs the mc bench in 40 samples at typ, sample k with seed k, and each sample runs vc_low and then vc_high in one transient (benches/mc.sp). `signoff run signoff/vco.toml --only spec,faults -j 4` on a clean clone of commit cf939ee:
 
 | figure | least | greatest | mean | sigma |
 |---|---|---|---|---|
-| f_low_mhz | 55.223 | 67.883 | 59.871 | 2.590 |
-| f_high_mhz | 152.898 | 176.987 | 161.065 | 4.771 |
-| duty_min_pct | 47.426 | 52.121 | 49.678 | 0.983 |
-| duty_max_pct | 48.826 | 52.516 | 50.325 | 0.852 |
+| f_low_mhz | 55.239 | 67.913 | 59.883 | 2.589 |
+| f_high_mhz | 152.894 | 176.880 | 161.054 | 4.763 |
+| duty_min_pct | 47.425 | 52.142 | 49.677 | 0.986 |
+| duty_max_pct | 48.829 | 52.551 | 50.332 | 0.853 |
 | vce_max_v | 1.273 | 1.389 | 1.334 | 0.027 |
-| duty at vc_low | 48.83 | 52.21 | 50.25 | 0.83 |
-| duty at vc_high | 47.43 | 52.52 | 49.75 | 1.04 |
+| duty at vc_low | 48.83 | 52.21 | 50.26 | 0.83 |
+| duty at vc_high | 47.43 | 52.55 | 49.75 | 1.05 |
 
-Every mc row is met. The issue's target of a duty within 50 ± 1.5 % in every sample is missed in 6 of 40: samples 2 (52.12 % and 52.52 % at vc_low and vc_high), 15 (48.47 % at vc_high), 20 (52.21 % at vc_low), 31 (47.43 % at vc_high), 34 (47.86 % at vc_high) and 37 (51.95 % and 52.19 %). At commit f29f6d4, with `m_dis` units of 4/2 um, sample 2 gave 53.07 % and failed the row mc_duty_max.
+Every mc row is met. The issue's target of a duty within 50 ± 1.5 % in every sample is missed in 7 of 40: samples 2 (52.14 % and 52.55 % at vc_low and vc_high), 15 (48.44 % at vc_high), 20 (52.21 % at vc_high), 21 (51.51 % at vc_high), 31 (47.43 % at vc_high), 34 (47.86 % at vc_high) and 37 (51.96 % and 52.18 %). The earlier per-point form (commit aefd40e) gave 6 of 40, with sample 21 at 51.49 %. At commit f29f6d4, with `m_dis` units of 4/2 um, sample 2 gave 53.07 % and failed the row mc_duty_max.
 
 ## Duty budget
 
@@ -256,31 +259,31 @@ The window check by calculation, at typ, 27 C and vc_high: the window should exc
 
 ## Pushing
 
-`signoff run signoff/vco.toml -j 6` at commit aefd40e, push bench, vctrl = 1.1 V, both supplies stepped together:
+The push bench runs vctrl = 1.1 V with both supplies at 3.0 V, then stepped together to 3.3 V and 3.6 V in one transient. `signoff run signoff/vco.toml --only spec,faults -j 4` on a clean clone of commit cf939ee:
 
 | corner | f at 3.0 V (MHz) | f at 3.3 V (MHz) | f at 3.6 V (MHz) | pushing (%/V) | vce_max_v |
 |---|---|---|---|---|---|
-| typ | 112.6500 | 112.2702 | 112.3023 | 1.127 | 1.368 |
-| fast | 145.6163 | 145.2972 | 145.4639 | 0.732 | 1.429 |
-| slow | 91.0788 | 90.6503 | 90.6898 | 1.576 | 1.209 |
+| typ | 112.6480 | 112.2737 | 112.3028 | 1.111 | 1.368 |
+| fast | 145.5792 | 145.2677 | 145.4118 | 0.715 | 1.429 |
+| slow | 91.2856 | 91.0332 | 90.9754 | 0.924 | 1.209 |
 
-The row's limit of 2 %/V is met at every corner; the issue's target of 0.5 %/V is missed at every corner. At slow the step from 3.0 V to 3.3 V is the larger, and f falls as the supply rises. The same three runs at slow with a 25 ps step ceiling gave 91.0152, 90.5864 and 90.6223 MHz, 1.578 %/V, so the figure is not an artefact of the 60 ps ceiling. A scratch run with XNGC at 0.5/8 um but the `m_dis` units still at 4/2 um gave 0.62 %/V at slow (section What was tried, item 7), so the `m_dis` change is the first thing to check; it has not been run apart. The four terms of the pushing budget are not measured apart.
+The row's limit of 2 %/V is met at every corner; the issue's target of 0.5 %/V is missed at every corner. At every corner the step from 3.0 V to 3.3 V is the larger, and f falls as the supply rises over it. The earlier per-point form gave 1.576 %/V at slow (91.0788, 90.6503 and 90.6898 MHz at commit aefd40e), and the same with a 25 ps ceiling, because it measured from 200 ns while the oscillator at slow starts at about 212 ns and starts later at the lower supply. The long form, each supply from power-up with 16 periods left to settle at 25 ps, gives 0.956 %/V at slow (section Short and long forms of the benches). The four terms of the pushing budget are not measured apart.
 
 ## Drift
 
-`signoff run signoff/vco.toml -j 6` at commit aefd40e, drift bench, vctrl = 1.1 V at the corner's process and supply:
+Drift bench, vctrl = 1.1 V at the corner's process and supply, each temperature a run of 350 ns from power-up. `signoff run signoff/vco.toml --only spec,faults -j 4` on a clean clone of commit cf939ee:
 
 | corner | −40 C | 0 C | 27 C | 85 C | 125 C | drift (ppm/C) | vce_max_v |
 |---|---|---|---|---|---|---|---|
-| typ | 118.5064 | 114.6044 | 112.2702 | 109.1817 | 108.7941 | 524.3 | 1.430 |
-| fast | 145.4639 | 140.4748 | 137.5035 | 132.7441 | 132.1298 | 587.7 | 1.396 |
-| slow | 99.0999 | 95.8109 | 93.8667 | 91.5147 | 91.0788 | 517.9 | 1.487 |
+| typ | 118.4767 | 114.6053 | 112.2695 | 109.1835 | 108.7953 | 522.6 | 1.430 |
+| fast | 145.4201 | 140.4516 | 137.5157 | 132.7300 | 132.1141 | 586.4 | 1.396 |
+| slow | 99.1191 | 95.8223 | 93.8870 | 91.6676 | 91.2864 | 505.6 | 1.487 |
 
 f in MHz. The stretch row (at most 250 ppm/C) is missed at every corner, and by more than in the first step (191 to 395 ppm/C). f now falls with temperature, by 8.2 % from −40 C to 125 C at typ. Ic is vctrl over the rppd of `r_vi`, so it follows that resistor's temperature coefficient (R_vi is 42.6 kOhm at fast and −40 C and 53.4 kOhm at slow and 125 C, process included), and the window grows by 1 % at vc_low and 4 % at vc_high over the same span at typ (window bench). The two have not been separated by a run. Decision 9 allows V0 from the reference, and a V0 or an R_vi whose temperature coefficient cancels the rest is the next thing to try. The binding row vce_drift (at most 1.5 V) is met, with 1.487 V at slow; its greatest V_CE is that of the comparator's input device XP1A at about 54 ns into the −40 C run.
 
 ## Start-up
 
-`signoff run signoff/vco.toml -j 6` at commit aefd40e, startup bench: both supplies ramp from 0 V in 1 us with vctrl at vc_low, and full-swing cycles of `out` are counted from 1.1 us to 1.6 us.
+Startup bench, `signoff run signoff/vco.toml --only spec,faults -j 4` on a clean clone of commit cf939ee (the bench itself is unchanged since commit aefd40e and gives the same figures): both supplies ramp from 0 V in 1 us with vctrl at vc_low, and full-swing cycles of `out` are counted from 1.1 us to 1.6 us.
 
 | corner | cycles | vce_max_v | first full period after the supply is up |
 |---|---|---|---|
@@ -292,42 +295,140 @@ The row (at least 5 cycles) and vce_startup (at most 1.5 V) are met. The first f
 
 ## Planted faults
 
-Five `[[fault]]` entries are run by `signoff run`, each a patch in tests/faults/ applied to a copy of the project. The results are those of `signoff run signoff/vco.toml -j 6` at commit aefd40e:
+Five `[[fault]]` entries are run by `signoff run`, each a patch in tests/faults/ applied to a copy of the project. The results are those of `signoff run signoff/vco.toml --only spec,faults -j 4` on a clean clone of commit cf939ee:
 
 | fault | patch | must fail | caught |
 |---|---|---|---|
 | ring_segment | one side of every ring left out | the ring check | yes, the ring check exits with 2 and prints 'is open' |
 | cap_short | one `c_tim` unit with its plates shorted | LVS of `c_tim` | yes, the ports top and bot are shorted |
 | discharge_half | `m_dis` with four outputs in place of eight | spec:duty_min | yes, 0 % at all three corners |
-| output_ratio_f_high | `m_out` at ratio {1 2} | spec:f_high | yes, 98.54 MHz at slow (typ and fast stay over 120 MHz) |
-| output_ratio_duty | the same patch | spec:duty_max | yes, 74.72 % to 75.08 % at all three corners |
+| output_ratio_f_high | `m_out` at ratio {1 2} | spec:f_high | yes, 98.64 MHz at slow (typ and fast stay over 120 MHz) |
+| output_ratio_duty | the same patch | spec:duty_max | yes, 74.72 % to 75.23 % at all three corners |
 
-With `m_dis` at half width the tail equals the charge current, the capacitor is no longer discharged and `out` stops, so the tune bench reads a duty of 0 %. That meets the row duty_max, and at commit f29f6d4 the entry named duty_max and signoff reported that it could catch nothing; it now names duty_min. With `m_out` at {1 2} the charge current is 2·Ic against a tail of 8·Ic, so f falls to three quarters and the duty goes to about 75 %. f_high then misses only at slow, by 21 MHz; a faster core would stop that entry from catching.
+With `m_dis` at half width the tail equals the charge current, the capacitor is no longer discharged and `out` stops, so the tune bench reads a duty of 0 %. That meets the row duty_max, and at commit f29f6d4 the entry named duty_max and signoff reported that it could catch nothing; it now names duty_min. With `m_out` at {1 2} the charge current is 2·Ic against a tail of 8·Ic, so f falls to three quarters and the duty goes to about 75 %. f_high then misses only at slow, by 21 MHz; a faster core would stop that entry from catching. Under this fault the stepped tune bench still measures all nine points at slow, because each point is sized for 13 periods at 0.72 times the unfaulted frequency at slow.
+
+## Short and long forms of the benches
+
+The benches that `signoff run` runs are short forms, so that CI keeps inside its hour. Tune, mc and push each run one transient from power-up and step their control voltage or supply inside it, and a node `point` of the deck counts the steps. Drift keeps one run a temperature, cut to 350 ns, and startup keeps its 1 us ramp and its count window from 1.1 us to 1.6 us, which is also where it ends, so it was not shortened. The long form is the point bench: one control voltage a run, each from power-up, 800 ns at a 25 ps step ceiling with 16 periods left to settle and 8 measured. `make corners` runs it at 17 control voltages and seven corners.
+
+### Settling counts
+
+The counts come from scratch runs of the schematic (a copy of the tune deck with 250 ns at each of the nine points and then a step from 1.65 V to 0.55 V and back, 60 ps ceiling, at slow, typ and fast), read period by period against the mean of the last periods of each point:
+
+| event | corner | error of f in the periods after it | count chosen |
+|---|---|---|---|
+| power-up, 1 ns supply ramp, 0.55 V | slow | out rises with the supply at about 1 ns, and the first full period begins at about 212 ns; then −5.0 %, −1.5 %, −0.5 %, −0.17 % and under 0.05 % from the fifth | 7 periods from the start, which leaves 6 full periods of the oscillation |
+| step of 0.1375 V at 0.6875 V | slow | −11.6 %, −4.5 %, −1.6 %, −0.6 %, −0.20 %, −0.08 %, −0.03 % | 6 |
+| step of 0.1375 V at 1.65 V | slow | −6.5 %, −3.7 %, −1.9 %, −0.9 %, −0.45 %, −0.21 %, −0.08 %, −0.05 % | 6 |
+| step from 0.55 V to 1.65 V | slow | −0.31 % in the 8th period, −0.10 % in the 9th, −0.05 % in the 10th; the duty reaches 49.35 % of its final 49.37 % in the 11th | 10 (mc) |
+| step of 0.1375 V | fast | within 0.2 % from the 4th period, with a period-to-period spread of about ±0.3 % at the 60 ps ceiling | 6 |
+
+The duty settles more slowly than f: after the step to 0.6875 V at slow it reads 46.5 %, 48.0 %, 49.1 %, 49.6 %, 49.8 %, 49.87 % and 49.90 %, against a final 49.91 %. The supply steps of the push bench take 20 ns, because the capacitor XCH of the start-up clamp couples the supply edge into `hold`: a 2 ns step lifted `hold` from 0.11 V to 0.27 V at slow, a 20 ns step to 0.16 V, and both stayed far below the threshold of the clamp devices. After a 20 ns step f was within 0.02 % from about the 8th period of the step, so push leaves 10 and measures 8, more than the 5 of the others because the pushing is a difference of two frequencies. These runs were made on scratch decks that are not kept.
+
+Each point of tune lasts 13 periods at 0.72 times the frequency that slow gives there, because the output_ratio fault runs the tune bench at about three quarters of the frequency, and the post script stops where a point that still toggles holds too few periods. mc is sized for typ, where `signoff run` runs its samples (14 periods at 0.85 times the frequency of typ, for the mismatch); at fast and slow it takes `--at stretch=1.25`.
+
+### Agreement with the long form
+
+Each short form was compared with its long form at one corner, with the tolerances of the issue: f within 0.3 %, duty within 0.2 points, supply current within 1 %, pushing within 0.1 %/V and V_CE within 10 mV.
+
+Tune at slow, the short form of the `signoff run` at commit cf939ee named at the top of this page against `make corners` at commit 23f809d, whose benches are the same (the nine points of the short form are every other point of the long one):
+
+| vctrl (V) | f short (MHz) | f long (MHz) | f (%) | duty short (%) | duty long (%) | duty (points) | idd short (mA) | idd long (mA) | idd (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.55 | 49.6242 | 49.6052 | +0.038 | 50.036 | 50.045 | −0.009 | 0.83268 | 0.83254 | +0.017 |
+| 0.6875 | 60.4970 | 60.4741 | +0.038 | 49.888 | 49.911 | −0.023 | 0.86330 | 0.86314 | +0.019 |
+| 0.825 | 71.0390 | 71.0069 | +0.045 | 49.775 | 49.809 | −0.034 | 0.89373 | 0.89358 | +0.017 |
+| 0.9625 | 81.2889 | 81.2472 | +0.051 | 49.704 | 49.725 | −0.021 | 0.92402 | 0.92384 | +0.020 |
+| 1.1 | 91.2737 | 91.2267 | +0.052 | 49.640 | 49.652 | −0.012 | 0.95417 | 0.95395 | +0.023 |
+| 1.2375 | 101.0144 | 100.9676 | +0.046 | 49.551 | 49.585 | −0.033 | 0.98412 | 0.98392 | +0.020 |
+| 1.375 | 110.5481 | 110.4952 | +0.048 | 49.485 | 49.521 | −0.036 | 1.01398 | 1.01376 | +0.022 |
+| 1.5125 | 119.8881 | 119.8360 | +0.043 | 49.412 | 49.455 | −0.043 | 1.04370 | 1.04350 | +0.019 |
+| 1.65 | 129.0559 | 129.0306 | +0.020 | 49.337 | 49.387 | −0.050 | 1.07337 | 1.07320 | +0.016 |
+
+The greatest V_CE is 1.2092 V in the short form and 1.2091 V over the 17 runs of the long one. At typ the same comparison gives f +0.05 % to +0.10 %, duty −0.004 to −0.038 points, idd +0.09 % to +0.13 % and V_CE 1.3423 V against 1.3429 V, all inside the tolerances.
+
+At fast the short form misses the tolerance on f: it reads 0.40 % to 0.60 % under the long form (76.5968 against 77.0578 MHz at 0.55 V, 208.4034 against 209.3578 MHz at 1.65 V), with the duty within 0.09 points, idd 0.41 % to 0.58 % high and V_CE 1.3956 V against 1.3920 V. Settling is not the cause: the point bench at fast and 0.55 V with its own 16 periods of settling reads 76.659 MHz at a 60 ps ceiling, 76.887 MHz at 40 ps, 77.058 MHz at 25 ps and 77.185 MHz at 10 ps (scratch copies of benches/point.sp, `signoff sim` at commit cf939ee), and at 1.65 V 208.51 MHz at 60 ps and 208.99 MHz at 40 ps. The error is that of the 60 ps step ceiling, which the benches in CI share, and it shrinks only slowly with the step: even 25 ps reads 0.17 % under 10 ps at fast. Tightening the accuracy instead made it worse (76.407 MHz with trtol = 1 and 76.353 MHz with reltol = 1e-4, both at 60 ps). At typ and slow the 60 ps ceiling reads 0.05 % to 0.10 % high against 25 ps. A 40 ps ceiling would meet the tolerance at fast and cost about half as much time again in every bench, which CI cannot afford, so the miss is a row of signoff/pending.
+
+Push at slow, the short form of the run above against `signoff sim signoff/vco.toml point --schematic --corner slow --at vdd=3.0,3.3,3.6` at commit cf939ee:
+
+| supply (V) | f short (MHz) | f long (MHz) | f (%) |
+|---|---|---|---|
+| 3.0 | 91.2856 | 91.2270 | +0.064 |
+| 3.3 | 91.0332 | 90.9660 | +0.074 |
+| 3.6 | 90.9754 | 90.9070 | +0.075 |
+| pushing (%/V) | 0.924 | 0.956 | −0.032 %/V |
+
+The greatest V_CE is 1.2092 V and 1.2091 V.
+
+Drift at slow, the short form of the run above against `signoff sim signoff/vco.toml point --schematic --corner slow --at temp=-40,0,27,85,125` at commit cf939ee: f agrees within −0.053 % to +0.10 % at the five temperatures (99.1191 against 99.172 MHz at −40 C, 93.887 against 93.793 MHz at 27 C), the drift is 505.6 against 513.4 ppm/C, and the greatest V_CE 1.4872 V against 1.4855 V.
+
+Mc at typ, samples 1 to 3 of the run above against `signoff sim signoff/vco.toml point --schematic --corner typ --samples 3 --at vcin=0.55,1.65` at commit cf939ee (the same seeds give the same mismatch):
+
+| sample | f_low short / long (MHz) | duty short / long at vc_low (%) | f_high short / long (MHz) | duty short / long at vc_high (%) | V_CE short / long (V) |
+|---|---|---|---|---|---|
+| 1 | 58.0979 / 58.0883 | 51.056 / 51.069 | 161.7594 / 161.6459 | 49.812 / 49.893 | 1.3386 / 1.3388 |
+| 2 | 57.7540 / 57.7230 | 52.142 / 52.139 | 155.7613 / 155.6072 | 52.551 / 52.518 | 1.3204 / 1.3207 |
+| 3 | 64.0480 / 64.0143 | 49.349 / 49.384 | 169.3190 / 169.1548 | 49.297 / 49.320 | 1.3394 / 1.3393 |
+
+The greatest differences are +0.099 % in f and 0.081 points in duty.
+
+### Measurements checked against ideal sources
+
+The post scripts share benches/measure.tcl. The stepped measurement is checked against tests/cases/steps.sp, two pulse sources switched by a point count from 100 MHz at 40 % to 200 MHz at 60 %: the tests read both within 0.1 % in f and 0.2 points in duty, and 0.4 mA and 0.6 mA for a source of 1 mA while high; an inverted output reads 60 % and 40 % and is refused (tests/measure.test). tests/cases/pulse40.sp and skew30.sp check the unstepped measurement and the buffer delays as before.
+
+### Corners of the long form
+
+`make corners JOBS=7` at commit 23f809d, table written by scripts/corners.tcl at commit cf939ee, copied here unchanged:
+
+| corner | process | hbt | res | cap | temp (C) | vdd (V) | f_low_mhz | f_high_mhz | nonlin_pct | duty_min_pct | duty_max_pct | idd_max_ma | vce_max_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | | | | | | | at most 80 | at least 120 | at most 3 | at least 47 | at most 53 | at most 1.5 | at most 1.5 |
+| typ | tt | typ | typ | typ | 27 | 3.3 | 59.4394 | 160.6105 | 2.3167 | 49.5574 | 49.8944 | 1.25744 | 1.3429 |
+| fast | ff | bcs | bcs | bcs | -40 | 3.6 | 77.0578 | 209.3578 | 2.3413 | 49.5178 | 49.7945 | 1.45914 | 1.3920 |
+| slow | ss | wcs | wcs | wcs | 125 | 3.0 | 49.6052 | 129.0306 | 2.5433 | 49.3866 | 50.0446 | 1.07320 | 1.2091 |
+| sf_bcs | sf | typ | bcs | bcs | 27 | 3.3 | 72.5210 | 194.6162 | 2.4324 | 49.4938 | 49.8170 | 1.39194 | 1.3301 |
+| sf_wcs | sf | typ | wcs | wcs | 27 | 3.3 | 49.7560 | 135.3708 | 2.1963 | 49.5695 | 49.8978 | 1.14390 | 1.3468 |
+| fs_bcs | fs | typ | bcs | bcs | 27 | 3.3 | 72.2738 | 193.7781 | 2.4418 | 49.5214 | 49.8750 | 1.39675 | 1.3235 |
+| fs_wcs | fs | typ | wcs | wcs | 27 | 3.3 | 49.5763 | 134.7791 | 2.2056 | 49.6076 | 49.9646 | 1.14769 | 1.3389 |
+
+| f (MHz) at vctrl (V) | 0.5500 | 0.6188 | 0.6875 | 0.7562 | 0.8250 | 0.8937 | 0.9625 | 1.0313 | 1.1000 | 1.1687 | 1.2375 | 1.3063 | 1.3750 | 1.4437 | 1.5125 | 1.5813 | 1.6500 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 59.4394 | 66.3137 | 73.0957 | 79.7985 | 86.4197 | 92.9633 | 99.4329 | 105.8298 | 112.1634 | 118.4397 | 124.6221 | 130.7746 | 136.8417 | 142.8663 | 148.8356 | 154.7491 | 160.6105 |
+| fast | 77.0578 | 86.0503 | 94.9254 | 103.6856 | 112.3289 | 120.9026 | 129.3490 | 137.7190 | 146.0332 | 154.1963 | 162.3013 | 170.3205 | 178.2811 | 186.1512 | 193.9737 | 201.6694 | 209.3578 |
+| slow | 49.6052 | 55.0851 | 60.4741 | 65.7795 | 71.0069 | 76.1615 | 81.2472 | 86.2689 | 91.2267 | 96.1253 | 100.9676 | 105.7567 | 110.4952 | 115.1873 | 119.8360 | 124.4476 | 129.0306 |
+| sf_bcs | 72.5210 | 80.8574 | 89.0807 | 97.1939 | 105.2128 | 113.1143 | 120.9298 | 128.6549 | 136.2964 | 143.8446 | 151.3048 | 158.6704 | 166.0196 | 173.2608 | 180.4410 | 187.5529 | 194.6162 |
+| sf_wcs | 49.7560 | 55.5430 | 61.2607 | 66.9064 | 72.4981 | 78.0279 | 83.4865 | 88.9052 | 94.2620 | 99.5689 | 104.8248 | 110.0313 | 115.1857 | 120.2963 | 125.3518 | 130.3852 | 135.3708 |
+| fs_bcs | 72.2738 | 80.5726 | 88.7634 | 96.8400 | 104.8124 | 112.6854 | 120.4617 | 128.1501 | 135.7501 | 143.2571 | 150.6924 | 158.0346 | 165.3229 | 172.5323 | 179.6749 | 186.7490 | 193.7781 |
+| fs_wcs | 49.5763 | 55.3383 | 61.0285 | 66.6549 | 72.2148 | 77.7162 | 83.1601 | 88.5480 | 93.8798 | 99.1578 | 104.3857 | 109.5638 | 114.6957 | 119.7766 | 124.8251 | 129.8216 | 134.7791 |
+
+A figure in bold misses the limit of the specification.
+Commit 23f809d + changes. Each corner is `signoff sim signoff/corners.toml point --schematic --corner CORNER --at vcin=... -j 1 --out build/corners/CORNER`, started by `make corners`.
+
+Every tune row is met at the MOS cross corners, where f_low is at most 72.5 MHz (sf with the passives at bcs) and f_high at least 134.8 MHz (fs with the passives at wcs). The fast row reads 0.2 % to 0.4 % under what a 10 ps ceiling would give (section Agreement with the long form).
 
 ## Run time and the CI budget
 
-Measured on this machine (AMD EPYC, one thread a run):
+CPU time of one run of each bench on the schematic, measured with `/usr/bin/time signoff sim signoff/vco.toml BENCH --schematic --corner CORNER -j 1` at commit cf939ee with the default solver, four runs at a time on this machine (AMD EPYC, eight cores, one thread a run):
 
-| what | where | time |
+| bench | simulated | typ (s) | fast (s) | slow (s) | in `signoff run` (s) |
+|---|---|---|---|---|---|
+| tune | 2.235 us | 117.3 | 154.6 | 106.0 | 378 |
+| push | 0.94 us | 50.6 | 66.0 | 44.4 | 161 |
+| drift | 5 × 0.35 us | 89.3 | 97.4 | 86.8 | 274 |
+| startup | 1.6 us | 68.7 | 87.6 | 63.8 | 220 |
+| mc, one sample | 0.595 us | 34.1 | | | 1362 for 40 samples |
+| faults | | | | | about 1134: three spec entries, each the tune bench at the three corners |
+
+The whole spec check and the faults, `/usr/bin/time signoff run signoff/vco.toml --only spec,faults -j 4` on clean clones, both runs at the same time on this machine:
+
+| commit | benches | CPU time of spec and faults |
 |---|---|---|
-| `bash .ci/run`, clean clone, empty HOME, `taskset -c 0,1` | commit f29f6d4, 50 ps ceiling | 3718 s; in `signoff run`: spec 2084 s, faults 1471 s, drc 291 s |
-| one tune point (400 ns), typ, vc_high, alone on a core | commit 02b1841 | 32.9 s CPU at 50 ps, 22.9 s at 60 ps |
-| one mc sample (two 400 ns runs) | `/usr/bin/time signoff sim signoff/vco.toml mc --schematic --corner typ --samples 2 -j 1`, commit f29f6d4, 50 ps | 99.6 s CPU for two samples, 49.8 s a sample |
-| the spec check of `signoff run -j 6` | commit aefd40e, 60 ps, six runs sharing the machine | 678 s; the runs add up to 3961 s (tune 786 s, mc 2200 s, drift 392 s, startup 325 s, push 258 s) |
+| 96c04b9 | one run from power-up for each point, each supply and each mc point | 5133 s, 85.6 minutes |
+| cf939ee | the short forms above, default solver | 3498 s, 58.3 minutes |
 
-`.ci/run` at the 60 ps ceiling was not timed on two cores before this page was written. The CPU time of the whole `signoff run` at commit aefd40e is about 66 minutes for the spec check and about 40 minutes for the three spec faults, each of which reruns the tune bench at the three corners, so about 106 CPU minutes, 53 minutes on two cores, with the builds, tests and DRC and LVS of the cells on top. The window and loop benches are not run by `signoff run`, because no row uses them.
+The short forms take 32 % less. With KLU (commit after cf939ee), side-by-side runs of the same bench took 5 % to 8 % less for drift, push and startup at typ and 5 % to 15 % less for tune; the figures were the same to the printed digit for push, drift and startup at the three corners and for two mc samples, and for tune within 0.03 % in f, 0.03 points in duty and 0.06 % in current, with the buf skew at fast moving from 13.8 ps to 11.3 ps. The issue's goal of at most 25 CPU minutes for the spec check and the faults is missed, and it cannot be met by these benches at a 60 ps ceiling. The startup bench runs 1.6 us at three corners by the specification; each mc sample needs about 190 ns of power-up at typ before its first full period, 12 periods at vc_low and 15 at vc_high, about 485 ns with no margin at all; and each of the 12 tune runs (three corners and three spec faults) needs about 200 ns of power-up and 12 periods at each of nine points. Together that is about 45 us of simulated time, over 40 CPU minutes. Going further needs a shorter power-up of the circuit (decision 5 asks for the first period within 50 ns of `bias` being up) or a coarser step, and the step already costs accuracy at fast (section Short and long forms of the benches). This is a row of signoff/pending.
 
-The plan's budget assumed 10 s for a 300 ns transient of the extracted block. The schematic alone takes 23 s to 33 s for 400 ns, and extraction will add parasitic nodes, so the budget is redone here with a factor k for the extracted netlist's run time over the schematic's:
-
-| part | runs | CPU minutes on the schematic (aefd40e) | CPU minutes at k = 2 |
-|---|---|---|---|
-| Build, tests, DRC, LVS, extraction of the cells | | 8 | 10 (the vco layout added) |
-| tune, push, drift, startup at 3 corners | 27 + 9 + 15 + 3 long | 29 | 58 |
-| mc, 40 samples × 2 points at typ | 80 | 37 | 74 |
-| Faults (3 spec entries, tune at 3 corners each) | 81 | 40 | 80 |
-| Total | | 114, about 57 minutes on 2 cores | 222, about 111 minutes on 2 cores |
-
-CI does not fit in 60 minutes on two cores once the extracted block runs every bench, even at k = 1 with the model, ripple and noise benches added. What would bring it back, in the order of the plan's rule (step ceiling and settling first, points and samples last): a start-up that settles in 100 ns, so that each run lasts 300 ns; one transient for the nine tune points, with vctrl stepped after the first, so that the bias starts once and not nine times; and the same for the two points of each mc sample. This is a row of signoff/pending.
+`bash .ci/run` on a clean clone of the final commit of this work, with ../shared beside it, an empty HOME and `taskset -c 0,1`, took the time given in signoff/pending, row plan:ci.budget. The plan's budget assumed 10 s for a 300 ns transient of the extracted block; the schematic alone takes about 50 s a microsecond at the 60 ps ceiling, and extraction will add parasitic nodes. With a factor k for the extracted netlist's run time over the schematic's, the spec check and the faults take about 58·k CPU minutes, so at k = 2 CI will not end within 60 minutes on two cores once `vco` is laid out, before the ripple, noise and model benches are added. The first bench that runs on the extracted block measures k.
 
 ## What was tried
 
@@ -342,6 +443,8 @@ The scratch variants of this step were run on copies of the working tree between
 7. The pgc feed XNGC was lengthened from 0.5/8 um to 0.5/16 um during the converter work, which put the Vbe loop mirror and the sum sources of `bias` at 5 mV and 8 mV of margin at typ and raised the pushing at typ to 1.66 %/V (commit f29f6d4). In a scratch run with XNGC back at 0.5/8 um and the `m_dis` units still at 4/2 um, the pushing was 0.67 %/V at typ and 0.62 %/V at slow. Commit 02b1841 took this change and that of item 8 together, and gives 1.13 %/V and 1.58 %/V (section Pushing).
 8. `m_dis` units went from 4/2 um to 8/4 um at the same W/L, four times the area for the same overdrive. On the same 12 mismatch seeds at typ the worst duty went from 53.07 % to 52.48 % and the duty σ from 1.2 to about 0.9 points.
 9. The benches that `signoff run` runs went from a 50 ps to a 60 ps step ceiling to keep CI inside its hour (section Run time and the CI budget). A 75 ps ceiling (commit ea07a76) stopped three tune points at fast with a timestep too small in the npn13G2 models. In scratch runs of the fast tune deck, 100 ps stopped one of those three points, and 80 ps ran them but stopped another point. Gear integration at 75 ps ran but read f 2.6 % low, and the KLU solver took longer than the default. On one tune point at typ and vc_high, against a 25 ps ceiling, 50 ps read f 0.06 % high, 60 ps 0.10 % and 75 ps 0.17 %.
+10. The step ceiling of the stepped tune bench was tried at 100 ps and 120 ps on scratch copies: 120 ps stopped at typ and fast with a timestep too small in the npn13G2 devices of the bias (XQ80), 100 ps stopped at fast at 1.45 us, and 100 ps at typ ran in 91 s against 117 s at 60 ps.
+11. The KLU solver (`option klu` before the transient) was timed against the default solver on the same benches side by side and kept from the commit after cf939ee (section Run time and the CI budget). In an earlier scratch run of one 400 ns tune point it took longer than the default.
 
 ## Headroom tables
 
