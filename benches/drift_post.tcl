@@ -72,10 +72,8 @@ proc drift::main {} {
     variable temperatures
     variable labels
     variable stopped_ppm
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set paths [files $::env(SIGNOFF_DIR)]
+    set folder [measure::run_folder]
+    set paths [files $folder]
 
     # Measure each temperature
     set frequencies {}

@@ -71,10 +71,8 @@ proc loop::margin {data} {
 }
 
 proc loop::main {} {
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set paths [measure::numbered_files $::env(SIGNOFF_DIR) loop run 2 {{ (vc_low)} { (vc_high)}}]
+    set folder [measure::run_folder]
+    set paths [measure::numbered_files $folder loop run 2 {{ (vc_low)} { (vc_high)}}]
 
     # Measure each end of the range
     foreach path $paths run {0 1} end {low high} {

@@ -18,11 +18,8 @@ proc mc::main {} {
     variable settle
     variable measured
     variable control_spread
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set path [lindex [measure::numbered_files $::env(SIGNOFF_DIR) mc run 1] 0]
-    set data [measure::read_wrdata $path]
+    set data [measure::single_run mc]
+    set path [dict get $data path]
     set spans [measure::steps $data point]
     if {[llength $spans] != [llength $runs]} {
         error "$path holds [llength $spans] points, the deck steps through exactly [llength $runs]"

@@ -7,6 +7,19 @@ namespace eval measure {
     variable least_periods 5
 }
 
+# Run folder that signoff gives the post script
+proc measure::run_folder {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
+# Waveforms of the one run PREFIX_0.dat of the run folder
+proc measure::single_run {prefix} {
+    return [read_wrdata [lindex [numbered_files [run_folder] $prefix run 1] 0]]
+}
+
 # Waveform files PREFIX_<k>.dat of a run folder, one for each run k from
 # 0, in order of k. With count, exactly count runs must be there, and notes
 # holds a text for each k that the message of a missing file adds; with an

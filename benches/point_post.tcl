@@ -15,11 +15,7 @@ proc point::main {} {
     variable settle
     variable measured
     variable control_spread
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set path [lindex [measure::numbered_files $::env(SIGNOFF_DIR) point run 1] 0]
-    set data [measure::read_wrdata $path]
+    set data [measure::single_run point]
     set times [measure::column $data time]
     set clock [measure::counted $data [lindex $times 0] [lindex $times end] $settle $measured]
     set control [measure::held $data vctrl [dict get $clock from] [dict get $clock to] \

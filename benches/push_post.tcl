@@ -39,9 +39,6 @@ proc push::main {argv} {
     variable settle_step
     variable measured
     variable ramp
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
 
     # The corner's own supply, given as the one argument, picks the supply
     # that the tune bench matches at vc_mid
@@ -49,8 +46,8 @@ proc push::main {argv} {
         error "give the corner's supply in volts as the one argument, not \"$argv\""
     }
     set own [lindex $argv 0]
-    set path [lindex [measure::numbered_files $::env(SIGNOFF_DIR) push run 1] 0]
-    set data [measure::read_wrdata $path]
+    set data [measure::single_run push]
+    set path [dict get $data path]
     set spans [measure::steps $data point $ramp]
     if {[llength $spans] != [llength $supplies]} {
         error "$path holds [llength $spans] supplies, the deck steps through exactly [llength $supplies]"

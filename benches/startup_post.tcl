@@ -65,10 +65,8 @@ proc startup::supply_up {times supply} {
 proc startup::main {} {
     variable window_start
     variable window_end
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set path [lindex [measure::numbered_files $::env(SIGNOFF_DIR) startup run 1] 0]
+    set folder [measure::run_folder]
+    set path [lindex [measure::numbered_files $folder startup run 1] 0]
     set data [measure::read_wrdata $path]
     set times [measure::column $data time]
     set out [measure::column $data out]

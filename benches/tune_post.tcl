@@ -40,11 +40,7 @@ proc tune::points {data} {
 }
 
 proc tune::main {} {
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set path [lindex [measure::numbered_files $::env(SIGNOFF_DIR) tune run 1] 0]
-    set data [measure::read_wrdata $path]
+    set data [measure::single_run tune]
     set clocks [points $data]
 
     # Report each point

@@ -289,15 +289,13 @@ proc window::tag {point temperature} {
 proc window::main {} {
     variable runs
     variable levels
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
+    set folder [measure::run_folder]
 
     # Measure each run
     set figures {}
     set vbes [dict create]
     set greatest ""
-    foreach path [files $::env(SIGNOFF_DIR)] run $runs {
+    foreach path [files $folder] run $runs {
         lassign $run point temperature
         set name [tag $point $temperature]
         set data [measure::read_wrdata $path]

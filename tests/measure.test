@@ -495,6 +495,12 @@ test measure-8.12 {vctrl moves by 1.1 mV while point 2 is measured} -body {
     } {vctrl moves by 0.0011 V}
 } -result {1 {} 1}
 
+test measure-9.17 {no run folder given} -body {
+    global measure_root
+    list [catch {exec env -u SIGNOFF_DIR tclsh [file join $measure_root benches tune_post.tcl]} message] \
+        [string match "tune_post: SIGNOFF_DIR is not set*" $message]
+} -result {1 1}
+
 test measure-9.1 {no tune file at all} -body {
     broken_folder tune_none {
         file delete {*}[glob -directory $folder tune_*.dat]

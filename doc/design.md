@@ -207,7 +207,7 @@ Every row is met at the four crossings: f_low is at most 72.0 MHz (fast and hot 
 | duty at vc_low | 48.83 | 52.21 | 50.26 | 0.83 |
 | duty at vc_high | 47.43 | 52.55 | 49.75 | 1.05 |
 
-Every mc row is met. The issue's target of a duty within 50 ± 1.5 % in every sample is missed in 7 of 40: samples 2 (52.14 % and 52.55 % at vc_low and vc_high), 15 (48.44 % at vc_high), 20 (52.21 % at vc_high), 21 (51.51 % at vc_high), 31 (47.43 % at vc_high), 34 (47.86 % at vc_high) and 37 (51.96 % and 52.18 %). The earlier per-point form (commit aefd40e) gave 6 of 40, with sample 21 at 51.49 %. At commit f29f6d4, with `m_dis` units of 4/2 um, sample 2 gave 53.07 % and failed the row mc_duty_max.
+Every mc row is met. The issue's target of a duty within 50 ± 1.5 % in every sample is missed in 7 of 40: samples 2 (52.14 % and 52.55 % at vc_low and vc_high), 15 (48.44 % at vc_high), 20 (52.21 % at vc_high), 21 (51.51 % at vc_high), 31 (47.43 % at vc_high), 34 (47.86 % at vc_high) and 37 (51.96 % and 52.18 %). The earlier per-point form (commit aefd40e) gave 6 of 40, with sample 21 at 51.49 %. To check that `--at stretch=1.25` gives the mc bench time enough at the other corners, `signoff sim signoff/vco.toml mc --schematic --corner fast --samples 3 --at stretch=1.25` (and slow) was run at commit cf939ee: every point of the six samples was measured. At slow the three samples meet every mc row; at fast sample 3 gives f_low = 83.05 MHz and sample 2 a duty of 53.17 %, both outside the rows, as finding 27 of the design review found at fast. At commit f29f6d4, with `m_dis` units of 4/2 um, sample 2 gave 53.07 % and failed the row mc_duty_max.
 
 ## Duty budget
 
@@ -426,9 +426,9 @@ The whole spec check and the faults, `/usr/bin/time signoff run signoff/vco.toml
 | 96c04b9 | one run from power-up for each point, each supply and each mc point | 5133 s, 85.6 minutes |
 | cf939ee | the short forms above, default solver | 3498 s, 58.3 minutes |
 
-The short forms take 32 % less. With KLU (commit after cf939ee), side-by-side runs of the same bench took 5 % to 8 % less for drift, push and startup at typ and 5 % to 15 % less for tune; the figures were the same to the printed digit for push, drift and startup at the three corners and for two mc samples, and for tune within 0.03 % in f, 0.03 points in duty and 0.06 % in current, with the buf skew at fast moving from 13.8 ps to 11.3 ps. The issue's goal of at most 25 CPU minutes for the spec check and the faults is missed, and it cannot be met by these benches at a 60 ps ceiling. The startup bench runs 1.6 us at three corners by the specification; each mc sample needs about 190 ns of power-up at typ before its first full period, 12 periods at vc_low and 15 at vc_high, about 485 ns with no margin at all; and each of the 12 tune runs (three corners and three spec faults) needs about 200 ns of power-up and 12 periods at each of nine points. Together that is about 45 us of simulated time, over 40 CPU minutes. Going further needs a shorter power-up of the circuit (decision 5 asks for the first period within 50 ns of `bias` being up) or a coarser step, and the step already costs accuracy at fast (section Short and long forms of the benches). This is a row of signoff/pending.
+The short forms take 32 % less. With KLU (commit c187c0c), side-by-side runs of the same bench took 5 % to 8 % less for drift, push and startup at typ and 5 % to 15 % less for tune; the figures were the same to the printed digit for push, drift and startup at the three corners and for two mc samples, and for tune within 0.03 % in f, 0.03 points in duty and 0.06 % in current, with the buf skew at fast moving from 13.8 ps to 11.3 ps. The issue's goal of at most 25 CPU minutes for the spec check and the faults is missed, and it cannot be met by these benches at a 60 ps ceiling. The startup bench runs 1.6 us at three corners by the specification; each mc sample needs about 190 ns of power-up at typ before its first full period, 12 periods at vc_low and 15 at vc_high, about 485 ns with no margin at all; and each of the 12 tune runs (three corners and three spec faults) needs about 200 ns of power-up and 12 periods at each of nine points. Together that is about 45 us of simulated time, over 40 CPU minutes. Going further needs a shorter power-up of the circuit (decision 5 asks for the first period within 50 ns of `bias` being up) or a coarser step, and the step already costs accuracy at fast (section Short and long forms of the benches). This is a row of signoff/pending.
 
-`bash .ci/run` on a clean clone of the final commit of this work, with ../shared beside it, an empty HOME and `taskset -c 0,1`, took the time given in signoff/pending, row plan:ci.budget. The plan's budget assumed 10 s for a 300 ns transient of the extracted block; the schematic alone takes about 50 s a microsecond at the 60 ps ceiling, and extraction will add parasitic nodes. With a factor k for the extracted netlist's run time over the schematic's, the spec check and the faults take about 58·k CPU minutes, so at k = 2 CI will not end within 60 minutes on two cores once `vco` is laid out, before the ripple, noise and model benches are added. The first bench that runs on the extracted block measures k.
+`bash .ci/run` on a clean clone of commit c187c0c, with ../shared beside it, an empty HOME and `taskset -c 0,1`, passed in 2008 s (in `signoff run`: spec 1190 s, faults 664 s, DRC 135 s), against 3394 s at commit abafecd with the earlier benches. The plan's budget assumed 10 s for a 300 ns transient of the extracted block; the schematic alone takes about 50 s a microsecond at the 60 ps ceiling, and extraction will add parasitic nodes. With a factor k for the extracted netlist's run time over the schematic's, the spec check and the faults take about 58·k CPU minutes, so at k = 2 CI will not end within 60 minutes on two cores once `vco` is laid out, before the ripple, noise and model benches are added. The first bench that runs on the extracted block measures k.
 
 ## What was tried
 
@@ -444,7 +444,7 @@ The scratch variants of this step were run on copies of the working tree between
 8. `m_dis` units went from 4/2 um to 8/4 um at the same W/L, four times the area for the same overdrive. On the same 12 mismatch seeds at typ the worst duty went from 53.07 % to 52.48 % and the duty σ from 1.2 to about 0.9 points.
 9. The benches that `signoff run` runs went from a 50 ps to a 60 ps step ceiling to keep CI inside its hour (section Run time and the CI budget). A 75 ps ceiling (commit ea07a76) stopped three tune points at fast with a timestep too small in the npn13G2 models. In scratch runs of the fast tune deck, 100 ps stopped one of those three points, and 80 ps ran them but stopped another point. Gear integration at 75 ps ran but read f 2.6 % low, and the KLU solver took longer than the default. On one tune point at typ and vc_high, against a 25 ps ceiling, 50 ps read f 0.06 % high, 60 ps 0.10 % and 75 ps 0.17 %.
 10. The step ceiling of the stepped tune bench was tried at 100 ps and 120 ps on scratch copies: 120 ps stopped at typ and fast with a timestep too small in the npn13G2 devices of the bias (XQ80), 100 ps stopped at fast at 1.45 us, and 100 ps at typ ran in 91 s against 117 s at 60 ps.
-11. The KLU solver (`option klu` before the transient) was timed against the default solver on the same benches side by side and kept from the commit after cf939ee (section Run time and the CI budget). In an earlier scratch run of one 400 ns tune point it took longer than the default.
+11. The KLU solver (`option klu` before the transient) was timed against the default solver on the same benches side by side and kept from commit c187c0c (section Run time and the CI budget). In an earlier scratch run of one 400 ns tune point it took longer than the default.
 
 ## Headroom tables
 
