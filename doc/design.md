@@ -321,9 +321,9 @@ The counts come from scratch runs of the schematic (a copy of the tune deck with
 | step of 0.1375 V at 0.6875 V | slow | −11.6 %, −4.5 %, −1.6 %, −0.6 %, −0.20 %, −0.08 %, −0.03 % | 6 |
 | step of 0.1375 V at 1.65 V | slow | −6.5 %, −3.7 %, −1.9 %, −0.9 %, −0.45 %, −0.21 %, −0.08 %, −0.05 % | 6 |
 | step from 0.55 V to 1.65 V | slow | −0.31 % in the 8th period, −0.10 % in the 9th, −0.05 % in the 10th; the duty reaches 49.35 % of its final 49.37 % in the 11th | 10 (mc) |
-| step of 0.1375 V | fast | within 0.2 % from the 4th period, with a period-to-period spread of about ±0.3 % at the 60 ps ceiling | 6 |
+| step of 0.1375 V | fast | within 0.2 % from the 5th period, with a period-to-period spread of about ±0.3 % at the 60 ps ceiling | 6 |
 
-The duty settles more slowly than f: after the step to 0.6875 V at slow it reads 46.5 %, 48.0 %, 49.1 %, 49.6 %, 49.8 %, 49.87 % and 49.90 %, against a final 49.91 %. The supply steps of the push bench take 20 ns, because the capacitor XCH of the start-up clamp couples the supply edge into `hold`: a 2 ns step lifted `hold` from 0.11 V to 0.27 V at slow, a 20 ns step to 0.16 V, and both stayed far below the threshold of the clamp devices. After a 20 ns step f was within 0.02 % from about the 8th period of the step, so push leaves 10 and measures 8, more than the 5 of the others because the pushing is a difference of two frequencies. These runs were made on scratch decks that are not kept.
+The duty settles more slowly than f: after the step to 0.6875 V at slow it reads 46.5 %, 48.0 %, 49.1 %, 49.6 %, 49.8 %, 49.87 % and 49.90 %, against a final 49.91 %. The supply steps of the push bench take 20 ns, because the capacitor XCH of the start-up clamp couples the supply edge into `hold`: a 2 ns step lifted `hold` from 0.11 V to 0.27 V at slow, a 20 ns step to 0.16 V, and both stayed far below the threshold of the clamp devices. After a 20 ns step f was within 0.02 % of its final value from about the 10th period after the step began, so push leaves 10 and measures 8, more than the 5 of the others because the pushing is a difference of two frequencies. These runs were made on scratch decks that are not kept.
 
 Each point of tune lasts 13 periods at 0.72 times the frequency that slow gives there, because the output_ratio fault runs the tune bench at about three quarters of the frequency, and the post script stops where a point that still toggles holds too few periods. mc is sized for typ, where `signoff run` runs its samples (14 periods at 0.85 times the frequency of typ, for the mismatch); at fast and slow it takes `--at stretch=1.25`.
 
