@@ -8,7 +8,7 @@ vddd vddd 0 pwl(0 0 1n {vdd})
 * post script leaves 7 periods after power-up and 10 after the step to
 * settle, because the step spans the whole range, and measures the next 5.
 * Each point lasts 14 periods at typ at 0.85 times its frequency, to leave
-* room for the mismatch: 470 ns, of which about 190 ns pass before the
+* room for the mismatch: 470 ns, of which about 170 ns pass before the
 * first full period, and 125 ns. Runs at fast or slow set stretch to 1.25.
 vpoint point 0 pwl(0 0 {470n * stretch} 0 {471n * stretch} 1)
 bctl vctrl 0 v = 0.55 + 1.1 * v(point)

@@ -7,8 +7,8 @@ vddd vddd 0 pwl(0 0 1n {vdd})
 * The node point counts the steps, and vctrl follows it. The post script
 * measures each point by count: 7 periods after power-up or 6 after a step
 * are left to settle, and the next 5 are measured. At slow the frequency
-* settles to within 0.1 % in 5 periods after a step and in 5 periods after
-* the first full one from power-up, which begins at about 215 ns. Each
+* is within 0.1 % of its final value 6 to 7 periods after a step and 5
+* periods after the first full one from power-up, at about 212 ns. Each
 * point lasts 13 periods at 0.72 times the frequency at slow, because the
 * output_ratio fault runs this bench at three quarters of the frequency.
 *

@@ -93,12 +93,7 @@ proc corners::main {argv} {
     file delete $table_path
 
     # Read the corners and the limits
-    set known [dict create]
-    foreach config $configs {
-        foreach corner [crossings::read_tables [file join $root $config] corner] {
-            dict set known [dict get $corner name] $corner
-        }
-    }
+    set known [crossings::corners $configs]
     set rows [crossings::read_tables [file join $root $limits] spec]
     set bounds [lmap column $columns {crossings::limit $rows [lindex $column 1]}]
 
@@ -122,33 +117,17 @@ proc corners::main {argv} {
                     ($control V against $first V)"
             }
         }
-        set cells [list $name]
-        foreach key {process hbt res cap temp vdd} {
-            lappend cells [dict get $corner $key]
-        }
-        set marks 0
-        foreach column $columns bound $bounds {
-            set value [dict get $summary [lindex $column 0]]
-            if {[crossings::misses $value {*}$bound]} {
-                lappend cells "**$value**"
-                incr marks
-            } else {
-                lappend cells $value
-            }
-        }
+        set values [lmap column $columns {dict get $summary [lindex $column 0]}]
+        lassign [crossings::row $name $corner [join $configs " or "] $values $bounds] line marks
         puts "corners: $name read, $marks [expr {$marks == 1 ? "figure misses" : "figures miss"}]\
             the specification"
         incr missed $marks
-        lappend lines "| [join $cells " | "] |"
+        lappend lines $line
         lappend frequency_lines "| $name | [join [dict get $summary frequencies] " | "] |"
     }
 
     # Figures of each corner, then f at each point
-    set header [list corner process hbt res cap "temp (C)" "vdd (V)" \
-        {*}[lmap column $columns {lindex $column 0}]]
-    set text "| [join $header " | "] |\n"
-    append text "|[string repeat ---| [llength $header]]\n"
-    append text "| limit | | | | | | | [join [lmap bound $bounds {crossings::bound {*}$bound}] " | "] |\n"
+    set text [crossings::head corner [lmap column $columns {lindex $column 0}] $bounds]
     append text "[join $lines \n]\n\n"
     append text "| f (MHz) at vctrl (V) | [join $controls " | "] |\n"
     append text "|[string repeat ---| [expr {[llength $controls] + 1}]]\n"
@@ -157,10 +136,7 @@ proc corners::main {argv} {
     append text "Commit [crossings::commit]. Each corner is `signoff sim signoff/corners.toml point\
         --schematic --corner CORNER --at vcin=... -j 1 --out $folder/CORNER`, started by `make corners`.\n"
 
-    set channel [open $table_path.new w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $table_path.new $table_path
+    crossings::write_table $table_path $text
     puts "corners: wrote $table_path, [llength $names] corners, $missed figures missed"
 }
 

@@ -176,6 +176,57 @@ proc crossings::bound {least greatest} {
     return [join $parts ", "]
 }
 
+# Table row of one corner: its name and settings, then each value, in
+# bold with "miss" where it misses its bound. Returns {row misses}.
+proc crossings::row {name corner config values bounds} {
+    set cells [list $name]
+    foreach key {process hbt res cap temp vdd} {
+        if {![dict exists $corner $key]} {
+            error "corner $name of $config has no $key"
+        }
+        lappend cells [dict get $corner $key]
+    }
+    set marks 0
+    foreach value $values bound $bounds {
+        if {[misses $value {*}$bound]} {
+            lappend cells "**$value** miss"
+            incr marks
+        } else {
+            lappend cells $value
+        }
+    }
+    return [list "| [join $cells " | "] |" $marks]
+}
+
+# Head of a table of corners: header and limit rows
+proc crossings::head {first names bounds} {
+    set header [list $first process hbt res cap "temp (C)" "vdd (V)" {*}$names]
+    set text "| [join $header " | "] |\n"
+    append text "|[string repeat ---| [llength $header]]\n"
+    append text "| limit | | | | | | | [join [lmap bound $bounds {bound {*}$bound}] " | "] |\n"
+    return $text
+}
+
+# Corners of configuration files under the root, name -> [[corner]] table
+proc crossings::corners {configs} {
+    variable root
+    set found [dict create]
+    foreach config $configs {
+        foreach corner [read_tables [file join $root $config] corner] {
+            dict set found [dict get $corner name] $corner
+        }
+    }
+    return $found
+}
+
+# Write a table whole, so that a failed run leaves none half written
+proc crossings::write_table {path text} {
+    set channel [open $path.new w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.new $path
+}
+
 proc crossings::main {argv} {
     variable root
     variable config
@@ -191,10 +242,7 @@ proc crossings::main {argv} {
     file delete $table_path
 
     # Read the corners and the limits
-    set corners [dict create]
-    foreach corner [read_tables [file join $root $config] corner] {
-        dict set corners [dict get $corner name] $corner
-    }
+    set corners [corners [list $config]]
     set rows [read_tables [file join $root $limits] spec]
     set bounds {}
     foreach column $columns {
@@ -208,53 +256,33 @@ proc crossings::main {argv} {
         if {![dict exists $corners $crossing]} {
             error "$crossing is not a corner of $config"
         }
-        set corner [dict get $corners $crossing]
         set read [dict create]
         foreach bench [lsort -unique [lmap column $columns {lindex $column 0}]] {
             dict set read $bench [figures $folder $bench $crossing]
         }
-        set cells [list $crossing]
-        foreach key {process hbt res cap temp vdd} {
-            if {![dict exists $corner $key]} {
-                error "corner $crossing of $config has no $key"
-            }
-            lappend cells [dict get $corner $key]
-        }
-        set marks 0
-        foreach column $columns bound $bounds {
+        set values {}
+        foreach column $columns {
             lassign $column bench name
             if {![dict exists $read $bench $name]} {
                 error "[file join $folder ${bench}_$crossing spec $bench $crossing post.log] has no figure $name"
             }
-            set value [dict get $read $bench $name]
-            if {[misses $value {*}$bound]} {
-                lappend cells "**$value** miss"
-                incr marks
-            } else {
-                lappend cells $value
-            }
+            lappend values [dict get $read $bench $name]
         }
+        lassign [row $crossing [dict get $corners $crossing] $config $values $bounds] line marks
         puts "crossings: $crossing read, [expr {$marks == 0 ? "no" : $marks}]\
             [expr {$marks == 1 ? "figure misses" : "figures miss"}] the specification"
         incr missed $marks
-        lappend lines "| [join $cells " | "] |"
+        lappend lines $line
     }
 
     # Header, limits and one row a crossing
-    set names [lmap column $columns {join $column .}]
-    set header [list crossing process hbt res cap "temp (C)" "vdd (V)" {*}$names]
-    set text "| [join $header " | "] |\n"
-    append text "|[string repeat ---| [llength $header]]\n"
-    append text "| limit | | | | | | | [join [lmap bound $bounds {bound {*}$bound}] " | "] |\n"
+    set text [head crossing [lmap column $columns {join $column .}] $bounds]
     append text "[join $lines \n]\n\n"
     append text "A figure in bold misses the limit of the specification.\n"
     append text "Commit [commit]. Each run is `signoff sim $config BENCH --schematic\
         --corner CROSSING --out $folder/BENCH_CROSSING`, started by `make crossings`.\n"
 
-    set channel [open $table_path.new w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $table_path.new $table_path
+    write_table $table_path $text
     puts "crossings: wrote $table_path, [llength $crossing_names] crossings, $missed figures missed"
 }
 

@@ -103,19 +103,19 @@ test corners-2.1 {f_low 80.01 MHz at fast, 80.00 at slow} -body {
     lassign [corners_run $folder $corners_all] status output errors
     list $status [lindex [corners_row $folder fast] 7] [lindex [corners_row $folder slow] 7] \
         [regexp {corners: fast read, 1 figure misses} $output]
-} -result {0 **80.0100** 80.0000 1}
+} -result {0 {**80.0100** miss} 80.0000 1}
 
 test corners-2.2 {duty 46.99 % at the first point, then at the last} -body {
     set folder [corners_folder duty {typ slow} {{typ 0 duty_pct 46.9900} {slow 16 duty_pct 46.9900}}]
     corners_run $folder {typ slow}
     list [lrange [corners_row $folder typ] 10 11] [lrange [corners_row $folder slow] 10 11]
-} -result {{**46.9900** 50.0000} {**46.9900** 50.0000}}
+} -result {{{**46.9900** miss} 50.0000} {{**46.9900** miss} 50.0000}}
 
 test corners-2.3 {duty 53.01 % at the first point, then at the last} -body {
     set folder [corners_folder duty_high {typ slow} {{typ 0 duty_pct 53.0100} {slow 16 duty_pct 53.0100}}]
     corners_run $folder {typ slow}
     list [lrange [corners_row $folder typ] 10 11] [lrange [corners_row $folder slow] 10 11]
-} -result {{50.0000 **53.0100**} {50.0000 **53.0100**}}
+} -result {{50.0000 {**53.0100** miss}} {50.0000 {**53.0100** miss}}}
 
 test corners-2.4 {greatest V_CE and current at the first point, then at the last} -body {
     set folder [corners_folder peaks {typ slow} {
@@ -123,7 +123,7 @@ test corners-2.4 {greatest V_CE and current at the first point, then at the last
     }]
     corners_run $folder {typ slow}
     list [lrange [corners_row $folder typ] 12 13] [lrange [corners_row $folder slow] 12 13]
-} -result {{**1.50100** **1.5010**} {1.16000 1.4990}}
+} -result {{{**1.50100** miss} {**1.5010** miss}} {1.16000 1.4990}}
 
 # f of point 8 raised by 3 MHz: the fit moves up by 3/17 MHz, point 8
 # sits 2.8235 MHz above 108.1765 MHz, 2.6101 %

@@ -323,7 +323,7 @@ The counts come from scratch runs of the schematic (a copy of the tune deck with
 | step from 0.55 V to 1.65 V | slow | −0.31 % in the 8th period, −0.10 % in the 9th, −0.05 % in the 10th; the duty reaches 49.35 % of its final 49.37 % in the 11th | 10 (mc) |
 | step of 0.1375 V | fast | within 0.2 % from the 5th period, with a period-to-period spread of about ±0.3 % at the 60 ps ceiling | 6 |
 
-The duty settles more slowly than f: after the step to 0.6875 V at slow it reads 46.5 %, 48.0 %, 49.1 %, 49.6 %, 49.8 %, 49.87 % and 49.90 %, against a final 49.91 %. The supply steps of the push bench take 20 ns, because the capacitor XCH of the start-up clamp couples the supply edge into `hold`: a 2 ns step lifted `hold` from 0.11 V to 0.27 V at slow, a 20 ns step to 0.16 V, and both stayed far below the threshold of the clamp devices. After a 20 ns step f was within 0.02 % of its final value from about the 10th period after the step began, so push leaves 10 and measures 8, more than the 5 of the others because the pushing is a difference of two frequencies. These runs were made on scratch decks that are not kept.
+The duty settles more slowly than f: after the step to 0.6875 V at slow it reads 46.5 %, 48.0 %, 49.1 %, 49.6 %, 49.8 %, 49.87 % and 49.90 %, against a final 49.91 %. The supply steps of the push bench take 20 ns, because the capacitor XCH of the start-up clamp couples the supply edge into `hold`: at slow a 2 ns step from 3.3 V to 3.6 V lifted `hold` from 0.11 V to 0.27 V, a 20 ns step to 0.16 V. The step from 3.0 V to 3.3 V lifted it to 0.12 V and 0.13 V. The threshold of the clamp devices was not read in these runs. After a 20 ns step f was within 0.02 % of its final value from about the 10th period after the step began, so push leaves 10 and measures 8, more than the 5 of the others because the pushing is a difference of two frequencies. These runs were made on scratch decks that are not kept.
 
 Each point of tune lasts 13 periods at 0.72 times the frequency that slow gives there, because the output_ratio fault runs the tune bench at about three quarters of the frequency, and the post script stops where a point that still toggles holds too few periods. mc is sized for typ, where `signoff run` runs its samples (14 periods at 0.85 times the frequency of typ, for the mismatch); at fast and slow it takes `--at stretch=1.25`.
 
@@ -347,7 +347,7 @@ Tune at slow, the short form of the `signoff run` at commit cf939ee named at the
 
 The greatest V_CE is 1.2092 V in the short form and 1.2091 V over the 17 runs of the long one. At typ the same comparison gives f +0.05 % to +0.10 %, duty −0.004 to −0.038 points, idd +0.09 % to +0.13 % and V_CE 1.3423 V against 1.3429 V, all inside the tolerances.
 
-At fast the short form misses the tolerance on f: it reads 0.40 % to 0.60 % under the long form (76.5968 against 77.0578 MHz at 0.55 V, 208.4034 against 209.3578 MHz at 1.65 V), with the duty within 0.09 points, idd 0.41 % to 0.58 % high and V_CE 1.3956 V against 1.3920 V. Settling is not the cause: the point bench at fast and 0.55 V with its own 16 periods of settling reads 76.659 MHz at a 60 ps ceiling, 76.887 MHz at 40 ps, 77.058 MHz at 25 ps and 77.185 MHz at 10 ps (scratch copies of benches/point.sp, `signoff sim` at commit cf939ee), and at 1.65 V 208.51 MHz at 60 ps and 208.99 MHz at 40 ps. The error is that of the 60 ps step ceiling, which the benches in CI share, and it shrinks only slowly with the step: even 25 ps reads 0.17 % under 10 ps at fast. Tightening the accuracy instead made it worse (76.407 MHz with trtol = 1 and 76.353 MHz with reltol = 1e-4, both at 60 ps). At typ and slow the 60 ps ceiling reads 0.05 % to 0.10 % high against 25 ps. A 40 ps ceiling would meet the tolerance at fast and cost about half as much time again in every bench, which CI cannot afford, so the miss is a row of signoff/pending.
+At fast the short form misses the tolerance on f: it reads 0.40 % to 0.60 % under the long form (76.5968 against 77.0578 MHz at 0.55 V, 208.4034 against 209.3578 MHz at 1.65 V), with the duty within 0.09 points, idd 0.41 % to 0.58 % high and V_CE 1.3956 V against 1.3920 V. Settling is not the cause: the point bench at fast and 0.55 V with its own 16 periods of settling reads 76.659 MHz at a 60 ps ceiling, 76.887 MHz at 40 ps, 77.058 MHz at 25 ps and 77.185 MHz at 10 ps (scratch copies of benches/point.sp, `signoff sim` at commit cf939ee), and at 1.65 V 208.51 MHz at 60 ps and 208.99 MHz at 40 ps. The error is that of the 60 ps step ceiling, which the benches in CI share, and it shrinks only slowly with the step: even 25 ps reads 0.17 % under 10 ps at fast. Tightening the accuracy instead made it worse (76.407 MHz with trtol = 1 and 76.353 MHz with reltol = 1e-4, both at 60 ps). At typ and slow the short forms read 0.02 % to 0.10 % high against the long form. A 40 ps ceiling read 0.22 % and 0.18 % under 25 ps at the two points run at fast, inside the tolerance, but it takes 1.5 times as many steps, so it would cost about half as much time again in every bench, which CI cannot afford. The miss is a row of signoff/pending.
 
 Push at slow, the short form of the run above against `signoff sim signoff/vco.toml point --schematic --corner slow --at vdd=3.0,3.3,3.6` at commit cf939ee:
 
@@ -426,7 +426,7 @@ The whole spec check and the faults, `/usr/bin/time signoff run signoff/vco.toml
 | 96c04b9 | one run from power-up for each point, each supply and each mc point | 5133 s, 85.6 minutes |
 | cf939ee | the short forms above, default solver | 3498 s, 58.3 minutes |
 
-The short forms take 32 % less. With KLU (commit c187c0c), side-by-side runs of the same bench took 5 % to 8 % less for drift, push and startup at typ and 5 % to 15 % less for tune; the figures were the same to the printed digit for push, drift and startup at the three corners and for two mc samples, and for tune within 0.03 % in f, 0.03 points in duty and 0.06 % in current, with the buf skew at fast moving from 13.8 ps to 11.3 ps. The issue's goal of at most 25 CPU minutes for the spec check and the faults is missed, and it cannot be met by these benches at a 60 ps ceiling. The startup bench runs 1.6 us at three corners by the specification; each mc sample needs about 190 ns of power-up at typ before its first full period, 12 periods at vc_low and 15 at vc_high, about 485 ns with no margin at all; and each of the 12 tune runs (three corners and three spec faults) needs about 200 ns of power-up and 12 periods at each of nine points. Together that is about 45 us of simulated time, over 40 CPU minutes. Going further needs a shorter power-up of the circuit (decision 5 asks for the first period within 50 ns of `bias` being up) or a coarser step, and the step already costs accuracy at fast (section Short and long forms of the benches). This is a row of signoff/pending.
+The short forms take 32 % less. With KLU (commit c187c0c), side-by-side runs of the same bench took 5 % to 8 % less for drift, push and startup at typ and 5 % to 15 % less for tune; the figures were the same to the printed digit for push, drift and startup at the three corners and for two mc samples, and for tune within 0.03 % in f, 0.03 points in duty and 0.06 % in current, with the buf skew at fast moving from 13.8 ps to 11.3 ps. The issue's goal of at most 25 CPU minutes for the spec check and the faults is missed, and it cannot be met by these benches at a 60 ps ceiling. The startup bench runs 1.6 us at three corners by the specification; each mc sample needs about 170 ns of power-up at typ before its first full period, 12 periods at vc_low and 15 at vc_high, about 465 ns with no margin at all; and each of the 12 tune runs (three corners and three spec faults) needs 140 ns to 210 ns of power-up and 12 periods at each of nine points, 1.0 us to 1.5 us. With drift and push that is about 44 us of simulated time, about 40 CPU minutes at the rate of the short forms (58.3 minutes for 63.5 us). These are estimates from the periods and start times above, not runs. Going further needs a shorter power-up of the circuit (decision 5 asks for the first period within 50 ns of `bias` being up) or a coarser step, and the step already costs accuracy at fast (section Short and long forms of the benches). This is a row of signoff/pending.
 
 `bash .ci/run` on a clean clone of commit c187c0c, with ../shared beside it, an empty HOME and `taskset -c 0,1`, passed in 2008 s (in `signoff run`: spec 1190 s, faults 664 s, DRC 135 s), against 3394 s at commit abafecd with the earlier benches. The plan's budget assumed 10 s for a 300 ns transient of the extracted block; the schematic alone takes about 50 s a microsecond at the 60 ps ceiling, and extraction will add parasitic nodes. With a factor k for the extracted netlist's run time over the schematic's, the spec check and the faults take about 58·k CPU minutes, so at k = 2 CI will not end within 60 minutes on two cores once `vco` is laid out, before the ripple, noise and model benches are added. The first bench that runs on the extracted block measures k.
 
