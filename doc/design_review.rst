@@ -18,9 +18,8 @@ gave findings 15 to 20, and the plan revised once more was read again, which
 gave findings 21 to 24. These rows follow the Design review of the VCO plan,
 sections Review of the first schematic and Review of the revised plan, third
 round. The schematic of the first step of the core's rework, with its
-departures from the plan, had one more review in this session, given the
-schematic, the plan and the figures of the design notes, which gave findings
-25 to 30.
+departures from the plan, had one more review, given the schematic, the plan
+and the figures of the design notes, which gave findings 25 to 30.
 
 Findings
 ========
@@ -408,8 +407,9 @@ Severity is high, medium or low, or "not a fault" where the plan was right.
        gated by ``vlev1``, a ``vdda`` detector near 2.3 V, or the clamp on
        ``ctim`` kept until the base-drive tail carries current.
      - startup bench at vc_low, commit aefd40e: V_CE at most 1.41 V (fast)
-       against the 1.3 V target and the 1.5 V limit; the vc_high case of the
-       finding is not run
+       against the 1.3 V target and the 1.5 V limit. With vctrl at vc_high
+       during the 1 µs ramp the V_CE of ``q_sw`` side A exceeds the 1.5 V
+       limit at fast, so the finding stays open
 
 The review of findings 25 to 30 also found sound, in its own runs: the startup
 row at the three corners and the four crossings (20 to 43 periods from 1.1 µs

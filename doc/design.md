@@ -207,7 +207,7 @@ Every row is met at the four crossings: f_low is at most 72.0 MHz (fast and hot 
 | duty at vc_low | 48.83 | 52.21 | 50.26 | 0.83 |
 | duty at vc_high | 47.43 | 52.55 | 49.75 | 1.05 |
 
-Every mc row is met. The issue's target of a duty within 50 ± 1.5 % in every sample is missed in 7 of 40: samples 2 (52.14 % and 52.55 % at vc_low and vc_high), 15 (48.44 % at vc_high), 20 (52.21 % at vc_high), 21 (51.51 % at vc_high), 31 (47.43 % at vc_high), 34 (47.86 % at vc_high) and 37 (51.96 % and 52.18 %). The earlier per-point form (commit aefd40e) gave 6 of 40, with sample 21 at 51.49 %. To check that `--at stretch=1.25` gives the mc bench time enough at the other corners, `signoff sim signoff/vco.toml mc --schematic --corner fast --samples 3 --at stretch=1.25` (and slow) was run at commit cf939ee: every point of the six samples was measured. At slow the three samples meet every mc row; at fast sample 3 gives f_low = 83.05 MHz and sample 2 a duty of 53.17 %, both outside the rows, as finding 27 of the design review found at fast. At commit f29f6d4, with `m_dis` units of 4/2 um, sample 2 gave 53.07 % and failed the row mc_duty_max.
+Every mc row is met at typ. The issue's target of a duty within 50 ± 1.5 % in every sample is missed in 7 of 40: samples 2 (52.14 % and 52.55 % at vc_low and vc_high), 15 (48.44 % at vc_high), 20 (52.21 % at vc_high), 21 (51.51 % at vc_high), 31 (47.43 % at vc_high), 34 (47.86 % at vc_high) and 37 (51.96 % and 52.18 %). The earlier per-point form (commit aefd40e) gave 6 of 40, with sample 21 at 51.49 %. To check that `--at stretch=1.25` gives the mc bench time enough at the other corners, `signoff sim signoff/vco.toml mc --schematic --corner fast --samples 3 --at stretch=1.25` (and slow) was run at commit cf939ee: every point of the six samples was measured. At slow the three samples meet every mc row. In 40 samples at slow, f_high falls under 120 MHz in some samples, so mc_f_high fails at slow. At fast sample 3 gives f_low = 83.05 MHz and sample 2 a duty of 53.17 %, so mc_f_low and mc_duty_max fail at fast, as finding 27 of the design review found. At commit f29f6d4, with `m_dis` units of 4/2 um, sample 2 gave 53.07 % and failed the row mc_duty_max.
 
 ## Duty budget
 
@@ -291,7 +291,11 @@ Startup bench, `signoff run signoff/vco.toml --only spec,faults -j 4` on a clean
 | fast | 38 | 1.405 | 1010.3341 ns to 1023.3365 ns |
 | slow | 25 | 1.192 | 1014.1485 ns to 1034.2542 ns |
 
-The row (at least 5 cycles) and vce_startup (at most 1.5 V) are met. The first full period after the supply reaches its top ends 23 ns to 34 ns after it. The plan's figure, the first full period within 50 ns of `bias` being up, needs the time at which `hold` falls, which the bench does not record, so it is not measured. The V_CE peaks come during the ramp (fast: 1.405 V, over the plan's 1.3 V target); the design review's case at vc_high (finding 30) is not run, because the bench runs at vc_low only.
+The row (at least 5 cycles) and vce_startup (at most 1.5 V) are met at vc_low. The first full period after the supply reaches its top ends 23 ns to 34 ns after it. The plan's figure, the first full period within 50 ns of `bias` being up, needs the time at which `hold` falls, which the bench does not record, so it is not measured. The V_CE peaks come during the ramp, and at fast the peak of 1.405 V is over the plan's 1.3 V target.
+
+With vctrl at vc_high during the 1 us ramp, the V_CE of `q_sw` side A exceeds the specification's 1.5 V at fast and at slow and −40 C, so vce_startup fails there (design review, finding 30). `hold` falls before `vlev1` is high enough for the base drive to work, the `q_sw` bases hold the tail near 0 V, and `m_out` charges `ctim` meanwhile. The startup bench holds vctrl at vc_low, so `signoff run` does not see this case.
+
+The V_CE rows are met with both supplies rising together from 0 V in 1 us with vctrl at vc_low, and in the 1 ns power-up of the other benches. Ramps of 20 ns to 100 ns at slow and −40 C, of 100 ns at fast, and of 10 us at fast and at slow and −40 C take the V_CE of an npn13G2 over the specification's 1.5 V. In the shorter of these ramps `vlev1` is up before `vlevt`, and `hold` ties `ctim` and `tap` to `vlevt`, so the emitters of the comparator's input pair stay near 0 V and XP1A takes about `vlev1` across it. In the 10 us ramp `hold` falls early, as at vc_high above, and the peak is on `q_sw` side A. These cases were found on the schematic with the extracted primitive cells, 50 fF on `out`, ideal supplies and vctrl from a DC source through 10 kOhm, and no bench of the project covers them.
 
 ## Planted faults
 
