@@ -153,7 +153,7 @@ Duty in % at each control voltage:
 | fast | 49.77 | 49.74 | 49.65 | 49.58 | 49.60 | 49.62 | 49.47 | 49.55 | 49.47 |
 | slow | 50.04 | 49.89 | 49.77 | 49.70 | 49.64 | 49.55 | 49.49 | 49.41 | 49.34 |
 
-Every tune row is met at the three corners. The span f_high/f_low is 2.7 at typ and fast and 2.6 at slow; Ic itself spans exactly 3.00 (section Operating point), and the rest is the fixed 4·td of the period, which also bends the curve at its top: the linearity is 2.2 % to 2.4 % against the issue's target of 1.5 %. f_low at fast (76.6 MHz) and f_high at slow (129.1 MHz) keep 3.4 MHz and 9.1 MHz of margin, short of the plan's targets of 70 MHz and 130 MHz. The supply current at fast and vc_high is 1.465 mA, under the row's 1.5 mA and over the plan's 1.15 mA.
+Every tune row is met at the three corners. The span f_high/f_low is 2.7 at typ and fast and 2.6 at slow; Ic itself spans exactly 3.00 (section Operating point), and the rest is the fixed 4·td of the period, which also bends the curve at its top: the linearity is 2.2 % to 2.4 % against the design's target of 1.5 %. f_low at fast (76.6 MHz) and f_high at slow (129.1 MHz) keep 3.4 MHz and 9.1 MHz of margin, short of the plan's targets of 70 MHz and 130 MHz. The supply current at fast and vc_high is 1.465 mA, under the row's 1.5 mA and over the plan's 1.15 mA.
 
 At slow these figures differ from those of the earlier per-point form (commit aefd40e: f_low 49.2 MHz, f_high 128.0 MHz, linearity 2.65 %, duty 48.87 % to 49.51 %), because that form measured from 200 ns, and at slow the oscillator gives its first full period only at about 212 ns after a 1 ns supply ramp, so its first periods were still settling. The short form counts its periods from the first edge (section Short and long forms of the benches), and the long form agrees with it there. The 60 ps step ceiling reads f low at fast (same section), so the true f_low at fast is about 0.5 % above the 76.6 MHz printed.
 
@@ -207,7 +207,7 @@ Every row is met at the four crossings: f_low is at most 72.0 MHz (fast and hot 
 | duty at vc_low | 48.83 | 52.21 | 50.26 | 0.83 |
 | duty at vc_high | 47.43 | 52.55 | 49.75 | 1.05 |
 
-Every mc row is met at typ. The issue's target of a duty within 50 ± 1.5 % in every sample is missed in 7 of 40: samples 2 (52.14 % and 52.55 % at vc_low and vc_high), 15 (48.44 % at vc_high), 20 (52.21 % at vc_high), 21 (51.51 % at vc_high), 31 (47.43 % at vc_high), 34 (47.86 % at vc_high) and 37 (51.96 % and 52.18 %). The earlier per-point form (commit aefd40e) gave 6 of 40, with sample 21 at 51.49 %. To check that `--at stretch=1.25` gives the mc bench time enough at the other corners, `signoff sim signoff/vco.toml mc --schematic --corner fast --samples 3 --at stretch=1.25` (and slow) was run at commit cf939ee: every point of the six samples was measured. At slow the three samples meet every mc row. In 40 samples at slow, f_high falls under 120 MHz in some samples, so mc_f_high fails at slow. At fast sample 3 gives f_low = 83.05 MHz and sample 2 a duty of 53.17 %, so mc_f_low and mc_duty_max fail at fast, as finding 27 of the design review found. At commit f29f6d4, with `m_dis` units of 4/2 um, sample 2 gave 53.07 % and failed the row mc_duty_max.
+Every mc row is met at typ. The design's target of a duty within 50 ± 1.5 % in every sample is missed in 7 of 40: samples 2 (52.14 % and 52.55 % at vc_low and vc_high), 15 (48.44 % at vc_high), 20 (52.21 % at vc_high), 21 (51.51 % at vc_high), 31 (47.43 % at vc_high), 34 (47.86 % at vc_high) and 37 (51.96 % and 52.18 %). The earlier per-point form (commit aefd40e) gave 6 of 40, with sample 21 at 51.49 %. To check that `--at stretch=1.25` gives the mc bench time enough at the other corners, `signoff sim signoff/vco.toml mc --schematic --corner fast --samples 3 --at stretch=1.25` (and slow) was run at commit cf939ee: every point of the six samples was measured. At slow the three samples meet every mc row. In 40 samples at slow, f_high falls under 120 MHz in some samples, so mc_f_high fails at slow. At fast sample 3 gives f_low = 83.05 MHz and sample 2 a duty of 53.17 %, so mc_f_low and mc_duty_max fail at fast, as finding 27 of the design review found. At commit f29f6d4, with `m_dis` units of 4/2 um, sample 2 gave 53.07 % and failed the row mc_duty_max.
 
 ## Duty budget
 
@@ -267,7 +267,7 @@ The push bench runs vctrl = 1.1 V with both supplies at 3.0 V, then stepped toge
 | fast | 145.5792 | 145.2677 | 145.4118 | 0.715 | 1.429 |
 | slow | 91.2856 | 91.0332 | 90.9754 | 0.924 | 1.209 |
 
-The row's limit of 2 %/V is met at every corner; the issue's target of 0.5 %/V is missed at every corner. At every corner the step from 3.0 V to 3.3 V is the larger, and f falls as the supply rises over it. The earlier per-point form gave 1.576 %/V at slow (91.0788, 90.6503 and 90.6898 MHz at commit aefd40e), and the same with a 25 ps ceiling, because it measured from 200 ns while the oscillator at slow starts at about 212 ns and starts later at the lower supply. The long form, each supply from power-up with 16 periods left to settle at 25 ps, gives 0.956 %/V at slow (section Short and long forms of the benches). The four terms of the pushing budget are not measured apart.
+The row's limit of 2 %/V is met at every corner; the design's target of 0.5 %/V is missed at every corner. At every corner the step from 3.0 V to 3.3 V is the larger, and f falls as the supply rises over it. The earlier per-point form gave 1.576 %/V at slow (91.0788, 90.6503 and 90.6898 MHz at commit aefd40e), and the same with a 25 ps ceiling, because it measured from 200 ns while the oscillator at slow starts at about 212 ns and starts later at the lower supply. The long form, each supply from power-up with 16 periods left to settle at 25 ps, gives 0.956 %/V at slow (section Short and long forms of the benches). The four terms of the pushing budget are not measured apart.
 
 ## Drift
 
@@ -333,7 +333,7 @@ Each point of tune lasts 13 periods at 0.72 times the frequency that slow gives 
 
 ### Agreement with the long form
 
-Each short form was compared with its long form at one corner, with the tolerances of the issue: f within 0.3 %, duty within 0.2 points, supply current within 1 %, pushing within 0.1 %/V and V_CE within 10 mV.
+Each short form was compared with its long form at one corner against these tolerances: f within 0.3 %, duty within 0.2 points, supply current within 1 %, pushing within 0.1 %/V and V_CE within 10 mV.
 
 Tune at slow, the short form of the `signoff run` at commit cf939ee named at the top of this page against `make corners` at commit 23f809d, whose benches are the same (the nine points of the short form are every other point of the long one):
 
@@ -430,7 +430,7 @@ The whole spec check and the faults, `/usr/bin/time signoff run signoff/vco.toml
 | 96c04b9 | one run from power-up for each point, each supply and each mc point | 5133 s, 85.6 minutes |
 | cf939ee | the short forms above, default solver | 3498 s, 58.3 minutes |
 
-The short forms take 32 % less. With KLU (commit c187c0c), side-by-side runs of the same bench took 5 % to 8 % less for drift, push and startup at typ and 5 % to 15 % less for tune; the figures were the same to the printed digit for push, drift and startup at the three corners and for two mc samples, and for tune within 0.03 % in f, 0.03 points in duty and 0.06 % in current, with the buf skew at fast moving from 13.8 ps to 11.3 ps. The issue's goal of at most 25 CPU minutes for the spec check and the faults is missed, and it cannot be met by these benches at a 60 ps ceiling. The startup bench runs 1.6 us at three corners by the specification; each mc sample needs about 170 ns of power-up at typ before its first full period, 12 periods at vc_low and 15 at vc_high, about 465 ns with no margin at all; and each of the 12 tune runs (three corners and three spec faults) needs 140 ns to 210 ns of power-up and 12 periods at each of nine points, 1.0 us to 1.5 us. With drift and push that is about 44 us of simulated time, about 40 CPU minutes at the rate of the short forms (58.3 minutes for 63.5 us). These are estimates from the periods and start times above, not runs. Going further needs a shorter power-up of the circuit (decision 5 asks for the first period within 50 ns of `bias` being up) or a coarser step, and the step already costs accuracy at fast (section Short and long forms of the benches). This is a row of signoff/pending.
+The short forms take 32 % less. With KLU (commit c187c0c), side-by-side runs of the same bench took 5 % to 8 % less for drift, push and startup at typ and 5 % to 15 % less for tune; the figures were the same to the printed digit for push, drift and startup at the three corners and for two mc samples, and for tune within 0.03 % in f, 0.03 points in duty and 0.06 % in current, with the buf skew at fast moving from 13.8 ps to 11.3 ps. The design's target of at most 25 CPU minutes for the spec check and the faults is missed, and it cannot be met by these benches at a 60 ps ceiling. The startup bench runs 1.6 us at three corners by the specification; each mc sample needs about 170 ns of power-up at typ before its first full period, 12 periods at vc_low and 15 at vc_high, about 465 ns with no margin at all; and each of the 12 tune runs (three corners and three spec faults) needs 140 ns to 210 ns of power-up and 12 periods at each of nine points, 1.0 us to 1.5 us. With drift and push that is about 44 us of simulated time, about 40 CPU minutes at the rate of the short forms (58.3 minutes for 63.5 us). These are estimates from the periods and start times above, not runs. Going further needs a shorter power-up of the circuit (decision 5 asks for the first period within 50 ns of `bias` being up) or a coarser step, and the step already costs accuracy at fast (section Short and long forms of the benches). This is a row of signoff/pending.
 
 `bash .ci/run` on a clean clone of commit c187c0c, with ../shared beside it, an empty HOME and `taskset -c 0,1`, passed in 2008 s (in `signoff run`: spec 1190 s, faults 664 s, DRC 135 s), against 3394 s at commit abafecd with the earlier benches. The plan's budget assumed 10 s for a 300 ns transient of the extracted block; the schematic alone takes about 50 s a microsecond at the 60 ps ceiling, and extraction will add parasitic nodes. With a factor k for the extracted netlist's run time over the schematic's, the spec check and the faults take about 58·k CPU minutes, so at k = 2 CI will not end within 60 minutes on two cores once `vco` is laid out, before the ripple, noise and model benches are added. The first bench that runs on the extracted block measures k.
 
