@@ -409,7 +409,7 @@ Severity is high, medium or low, or "not a fault" where the plan was right.
      - startup bench at vc_low, commit aefd40e: V_CE at most 1.41 V (fast)
        against the 1.3 V target and the 1.5 V limit. With vctrl at vc_high
        during the 1 µs ramp the V_CE of ``q_sw`` side A exceeds the 1.5 V
-       limit at fast, so the finding stays open
+       limit at fast and at slow and −40 C, so the finding stays open
 
 The review of findings 25 to 30 also found sound, in its own runs: the startup
 row at the three corners and the four crossings (20 to 43 periods from 1.1 µs
